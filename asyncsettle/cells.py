@@ -1,0 +1,70 @@
+"""Cell descriptions"""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kits
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+
+
+class CellError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    kit: kits.Kit
+    kind: str
+    clock: str
+    data: str
+    decision_edge: str
+    fitted: tuple
+    pins: dict
+    held: dict
+    master: dict
+    liberty: dict
+
+    @property
+    def outputs(self):
+        return [pin for pin, role in self.pins.items() if role == "output"]
+
+    @property
+    def inputs(self):
+        return [pin for pin, role in self.pins.items() if role != "output"]
+
+    @property
+    def is_latch(self):
+        return self.kind.startswith("latch")
+
+    @property
+    def short_kit(self):
+        return kits.SHORT_NAMES[self.kit.name]
+
+
+def names():
+    return sorted(path.stem for path in CELLS.glob("*.toml"))
+
+
+def load(name):
+    path = CELLS / f"{name}.toml"
+    if not path.is_file():
+        raise CellError(f"unknown cell {name!r}; the described cells are {', '.join(names())}")
+    try:
+        entry = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{path}: {error}") from None
+    missing = [key for key in ("name", "kit", "kind", "clock", "data", "decision_edge", "fitted", "pins", "liberty")
+               if key not in entry]
+    if missing:
+        raise CellError(f"{path} lacks {', '.join(missing)}")
+    if entry["name"] != name:
+        raise CellError(f"{path} describes {entry['name']}, not {name}")
+    if entry["decision_edge"] not in ("rise", "fall"):
+        raise CellError(f"{path}: decision_edge is rise or fall, not {entry['decision_edge']!r}")
+    return Cell(name=name, kit=kits.kit(entry["kit"]), kind=entry["kind"], clock=entry["clock"], data=entry["data"],
+                decision_edge=entry["decision_edge"], fitted=tuple(entry["fitted"]), pins=dict(entry["pins"]),
+                held=dict(entry.get("held", {})), master=dict(entry.get("master", {})), liberty=dict(entry["liberty"]))

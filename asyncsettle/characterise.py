@@ -1,0 +1,125 @@
+"""Characterisation of one cell into Liberty"""
+
+import json
+import sys
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+from . import __version__, cells, direct, limits, liberty, nldm, runner
+from .cells import ROOT
+
+LIBRARY = ROOT / "lib"
+PG_TYPES = {"vdd": ("primary_power", "nwell"), "0": ("primary_ground", "pwell")}
+
+
+def library_path(cell, corner, folder=LIBRARY):
+    return Path(folder) / cell.short_kit / f"{cell.name}__{corner.name}.lib"
+
+
+def _edge_job(cell, corner, edge, td):
+    return direct.characterise_edge(cell, corner, edge, td, td / 2)
+
+
+def metastability(cell, corner):
+    """td, s0, tau and Tw of both edges at the measurement point."""
+    print(f"{cell.name}: normal delays", flush=True)
+    td = direct.normal_delays(cell, corner)
+    print(f"{cell.name}: balance points, log grids and fits", flush=True)
+    results = runner.parallel(_edge_job, [(cell, corner, edge, td[edge]) for edge in direct.EDGES],
+                              f"{cell.name} edges")
+    return dict(zip(direct.EDGES, results))
+
+
+def attributes(results):
+    clock_slew, data_slew, load = limits.point()
+    found = {"metastability_clock_slew": clock_slew, "metastability_data_slew": data_slew,
+             "metastability_load": load}
+    for edge, result in results.items():
+        found |= {f"metastability_tau_{edge}": result.tau, f"metastability_tw_{edge}": result.tw,
+                  f"metastability_balance_{edge}": result.s0, f"metastability_td_{edge}": result.td,
+                  f"metastability_side_{edge}": float(result.side), f"metastability_window_{edge}": result.window,
+                  f"metastability_fit_low_{edge}": result.fit_low, f"metastability_fit_high_{edge}": result.fit_high}
+    return found
+
+
+def _pg_pins(cell):
+    found = {}
+    for pin, level in cell.kit.power_pins.items():
+        primary, bulk = PG_TYPES[level]
+        found[pin] = bulk if pin.endswith("B") and cell.kit.family == "sky130" else primary
+    return found
+
+
+def _storage(cell):
+    entry = cell.liberty
+    group = {"variables": list(entry["variables"])}
+    for key in ("clocked_on", "next_state", "enable", "data_in", "clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+        if key in entry:
+            group[key] = entry[key]
+    return {entry["group"]: group}
+
+
+def tables(cell, corner):
+    """Delay, transition and constraint tables and pin capacitances from own runs."""
+    print(f"{cell.name}: clock-to-Q tables", flush=True)
+    delay_tables, index = nldm.timing_tables(cell, corner)
+    print(f"{cell.name}: setup and hold", flush=True)
+    constraint_tables = nldm.constraint_tables(cell, corner)
+    print(f"{cell.name}: pin capacitance", flush=True)
+    capacitances = runner.parallel(nldm.pin_capacitance, [(cell, corner, pin) for pin in cell.inputs],
+                                   f"{cell.name} pin capacitance")
+    arcs = []
+    for pin in cell.outputs:
+        arcs.append({"pin": pin, "related_pin": cell.clock, "timing_type": "rising_edge" if cell.decision_edge == "rise" else "falling_edge",
+                     "timing_sense": "non_unate",
+                     "tables": {kind: delay_tables[pin, kind] for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}})
+    for kind in ("setup", "hold"):
+        arcs.append({"pin": cell.data, "related_pin": cell.clock,
+                     "timing_type": f"{kind}_{'rising' if cell.decision_edge == 'rise' else 'falling'}",
+                     "tables": {name: constraint_tables[kind, name] for name in ("rise_constraint", "fall_constraint")}})
+    pins = {}
+    for pin, role in cell.pins.items():
+        if role == "output":
+            pins[pin] = {"direction": "output", "function": cell.liberty["functions"][pin]}
+        else:
+            pins[pin] = {"direction": "input", **capacitances[cell.inputs.index(pin)]}
+            if role == "clock":
+                pins[pin]["clock"] = True
+    return pins, arcs, index
+
+
+def model(cell, corner, results, pins, arcs, command):
+    return {"cell": cell.name, "kit": cell.kit, "corner": corner.name, "header": liberty.read_header(cell.kit),
+            "generator": f"asyncsettle {__version__} ({command})", "area": liberty.area(cell.kit, cell.name),
+            "pg_pins": _pg_pins(cell), **_storage(cell), "pins": pins, "arcs": arcs, "attributes": attributes(results)}
+
+
+def tables_from(path):
+    """Pins and arcs of a written library, so that only the metastability attributes are rebuilt."""
+    found = liberty.read(path)
+    return found["pins"], found["arcs"]
+
+
+def run(cell_name, corner_name=None, folder=LIBRARY, reuse_tables=None, command="asyncsettle characterise"):
+    """Characterise one cell and write its Liberty file; returns the path and the edge results."""
+    cell = cells.load(cell_name)
+    corner = cell.kit.corner(corner_name or next(iter(cell.kit.corners)))
+    results = metastability(cell, corner)
+    for edge, result in results.items():
+        print(f"{cell.name} {edge}: td {result.td * 1e12:.2f} ps, s0 {result.s0 * 1e12:.4f} ps, "
+              f"tau {result.tau * 1e12:.2f} ps, Tw {result.tw * 1e12:.3f} ps, late side {result.side:+d}", flush=True)
+    if reuse_tables:
+        print(f"{cell.name}: tables and capacitances taken from {reuse_tables}", flush=True)
+        pins, arcs = tables_from(reuse_tables)
+    else:
+        pins, arcs, _ = tables(cell, corner)
+    path = library_path(cell, corner, folder)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    liberty.write(model(cell, corner, results, pins, arcs, command), path)
+    detail = ROOT / "build" / "fits" / f"{cell.name}__{corner.name}.json"
+    detail.parent.mkdir(parents=True, exist_ok=True)
+    detail.write_text(json.dumps({edge: asdict(result) for edge, result in results.items()}, indent=1))
+    print(f"{cell.name}: wrote {path}", flush=True)
+    return path, results

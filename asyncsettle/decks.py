@@ -1,0 +1,114 @@
+"""SPICE decks of the benches"""
+
+import string
+from dataclasses import dataclass
+from pathlib import Path
+
+from .netlists import prepare
+
+TEMPLATES = Path(__file__).parent / "templates"
+RAMP_OF_SLEW = 1 / 0.6
+FINE_STEPS = 19
+FINE_COUNT = 2 ** FINE_STEPS
+
+
+class _Template(string.Template):
+    delimiter = "@"
+    pattern = r"@(?:(?P<escaped>@)|(?P<named>[a-z_]+)@|(?P<braced>\b\B)|(?P<invalid>))"
+
+
+def template(name):
+    return _Template((TEMPLATES / name).read_text())
+
+
+def number(value):
+    return repr(float(value))
+
+
+@dataclass(frozen=True)
+class Tolerance:
+    reltol: float
+    max_step: float
+
+
+PRODUCTION = Tolerance(1e-4, 5e-12)
+TIGHT = Tolerance(1e-6, 1e-12)
+
+
+def node(pin):
+    return pin.lower()
+
+
+def ramp(slew):
+    return slew * RAMP_OF_SLEW
+
+
+@dataclass
+class Setting:
+    """Slews, load and timing of one flip-flop bench."""
+    clock_slew: float
+    data_slew: float
+    load: float
+    most_offset: float
+    window: float
+    tolerance: Tolerance = PRODUCTION
+
+    @property
+    def clock_ramp(self):
+        return ramp(self.clock_slew)
+
+    @property
+    def data_ramp(self):
+        return ramp(self.data_slew)
+
+    def times(self):
+        """Setting-cycle edges, decision edge and stop time."""
+        settle = self.load * 25e-9 / 1e-12
+        first_rise = self.clock_ramp + 50e-12
+        first_fall = first_rise + 400e-12 + self.clock_ramp + settle
+        edge = first_fall + self.clock_ramp + self.most_offset + self.data_ramp + 200e-12 + settle
+        return first_rise, first_fall, edge, edge + self.window
+
+
+def flop_deck(cell, corner, setting, control, title, netlist=None):
+    """A flip-flop bench whose control section runs the given points, on the prepared netlist unless one is given."""
+    netlist, ports = netlist or prepare(cell)
+    first_rise, first_fall, edge, stop = setting.times()
+    low, high = "0", "{vdd}"
+    if cell.decision_edge == "fall":
+        low, high = high, low
+    points = [(0, low), (first_rise - setting.clock_ramp / 2, low), (first_rise + setting.clock_ramp / 2, high),
+              (first_fall - setting.clock_ramp / 2, high), (first_fall + setting.clock_ramp / 2, low),
+              (edge - setting.clock_ramp / 2, low), (edge + setting.clock_ramp / 2, high)]
+    supplies = [f"v{node(pin)} {node(pin)} 0 {{{level}}}" if level != "0" else f"v{node(pin)} {node(pin)} 0 0"
+                for pin, level in cell.kit.power_pins.items()]
+    supplies += [f"vheld_{node(pin)} {node(pin)} 0 {{{level}}}" if level != "0" else f"vheld_{node(pin)} {node(pin)} 0 0"
+                 for pin, level in cell.held.items()]
+    loads = [f"cload_{node(pin)} {node(pin)} 0 {{cl}}" for pin in cell.outputs]
+    marks = [f"bmark_{node(pin)} mark_{node(pin)} 0 v=(time < 5p) ? (vdd - v({node(pin)})) : v({node(pin)})"
+             for pin in cell.outputs]
+    mapping = {pin: node(pin) for pin in ports}
+    for pin, level in cell.kit.power_pins.items():
+        mapping[pin] = node(pin)
+    return template("flop.sp").substitute(
+        title=title, header="\n".join(cell.kit.header(corner)),
+        reltol=number(setting.tolerance.reltol), netlist=netlist.strip(),
+        tedge=number(edge), clock_ramp=number(setting.clock_ramp), data_ramp=number(setting.data_ramp),
+        load=number(setting.load), supplies="\n".join(supplies), clock_node=node(cell.clock),
+        clock_pwl=" ".join(f"{number(time)} {level}" for time, level in points), data_node=node(cell.data),
+        ports=" ".join(mapping[pin] for pin in ports), cell=cell.name, loads="\n".join(loads), marks="\n".join(marks),
+        control=control)
+
+
+def levels(vdd, data_rise):
+    return (0.0, vdd) if data_rise else (vdd, 0.0)
+
+
+def transient(setting):
+    *_, stop = setting.times()
+    step = setting.tolerance.max_step
+    return f"tran {number(step)} {number(stop)} 0 {number(step)}", stop
+
+
+def settled(pin, stop, vdd, name):
+    return f"meas tran {name} find v({node(pin)}) at={number(stop)}"

@@ -1,0 +1,340 @@
+"""Direct balance-point method"""
+
+import math
+from dataclasses import dataclass, field, asdict
+
+import numpy as np
+
+from . import decks, limits, runner
+from .decks import Setting, node, number
+
+EDGES = ("rise", "fall")
+BRACKET = (-200e-12, 400e-12)
+NORMAL_OFFSET = 1e-9
+
+# The coarse stage stops while its bracket is still hundreds of six-digit rounding steps wide, and the
+# fine stage then bisects an integer count of one quantum, so every trial offset reaches the deck exactly.
+COARSE_STEPS = 10
+GRID_PER_DECADE = 8
+GRID_DECADES = (-15, -11)
+WINDOW_TAUS = 14
+WINDOW_RETRIES = 2
+
+
+class MethodError(RuntimeError):
+    pass
+
+
+@dataclass
+class Balance:
+    coarse: float
+    quantum: float
+    count_low: int
+    count_high: int
+
+    @property
+    def s0(self):
+        return self.coarse + 0.5 * (self.count_low + self.count_high) * self.quantum
+
+    @property
+    def count(self):
+        return 0.5 * (self.count_low + self.count_high)
+
+    @property
+    def width(self):
+        return (self.count_high - self.count_low) * self.quantum
+
+
+@dataclass
+class EdgeResult:
+    edge: str
+    td: float
+    s0: float
+    tau: float
+    tw: float
+    side: int
+    fit_low: float
+    fit_high: float
+    worst_residual: float
+    grid: list = field(default_factory=list)
+    balance: dict = field(default_factory=dict)
+    window: float = 0.0
+
+
+def grid_offsets():
+    """dt of the log grid, one point past the low end first."""
+    low, high = GRID_DECADES
+    count = (high - low) * GRID_PER_DECADE
+    return [10 ** (low + step / GRID_PER_DECADE) for step in range(-1, count + 1)]
+
+
+def fit(offsets, delays):
+    """Least-squares fit of tcq = a - tau ln(dt); returns (a, tau)."""
+    offsets, delays = np.asarray(offsets, float), np.asarray(delays, float)
+    if len(offsets) < 3 or np.any(offsets <= 0) or not np.all(np.isfinite(delays)):
+        raise MethodError(f"a fit needs three or more positive offsets with finite delays, not {len(offsets)}")
+    slope, intercept = np.polyfit(np.log(offsets), delays, 1)
+    return float(intercept), float(-slope)
+
+
+def window_of(tw, td, tau):
+    return math.exp((tw - td) / tau)
+
+
+def predicted(td, tau, tw, offset):
+    """Clock-to-Q at offset dt past the balance point on the late side."""
+    return td + tau * math.log(tw / offset)
+
+
+def _vmid(corner):
+    return corner.vdd / 2
+
+
+def _measures(cell, stop, corner):
+    lines = []
+    for pin in cell.outputs:
+        lines.append(f"meas tran end_{node(pin)} find v({node(pin)}) at={number(stop - 1e-13)}")
+        lines.append(f"meas tran last_{node(pin)} when v(mark_{node(pin)})={number(_vmid(corner))} cross=last")
+    names = " ".join(f"end_{node(pin)} last_{node(pin)}" for pin in cell.outputs)
+    return lines, names
+
+
+def points_control(cell, corner, setting, points):
+    """Control lines that run each point (label, parameters) and print its settled levels and last crossings."""
+    tran, stop = decks.transient(setting)
+    measures, names = _measures(cell, stop, corner)
+    lines = []
+    for label, parameters in points:
+        lines += [f"alterparam {name} = {value}" for name, value in parameters.items()]
+        lines += ["reset", tran, *measures, f'echo "@record {label}"', f"print {names}", 'echo "@end"', "destroy all"]
+    return "\n".join(lines)
+
+
+def run_points(cell, corner, setting, points, name, title, netlist=None):
+    deck = decks.flop_deck(cell, corner, setting, points_control(cell, corner, setting, points), title, netlist)
+    log = runner.run(cell.kit, deck, name)
+    found = runner.records(log)
+    labels = [label for label, _ in points]
+    if [record["label"] for record in found] != labels:
+        raise runner.SimulationError(f"{name}: the log holds {len(found)} records where {len(labels)} points ran")
+    return found, setting.times()[2]
+
+
+def data_levels(corner, edge):
+    return {"v0": number(0.0 if edge == "rise" else corner.vdd), "v1": number(corner.vdd if edge == "rise" else 0.0)}
+
+
+def captured(record, pin, corner, edge):
+    """Whether the output settled at the new level, judged at the end of the window."""
+    level = record[f"end_{node(pin)}"]
+    return level > _vmid(corner) if edge == "rise" else level < _vmid(corner)
+
+
+def delay(record, pin, edge_time):
+    """Last 50 % crossing after the decision edge, or None where the output never crossed."""
+    last = record[f"last_{node(pin)}"]
+    return last - edge_time if last > edge_time else None
+
+
+def normal_delays(cell, corner, slews=None, window=3e-9):
+    """td of each edge, data 1 ns before the decision edge."""
+    clock_slew, data_slew, load = slews or limits.point()
+    setting = Setting(clock_slew, data_slew, load, NORMAL_OFFSET, window)
+    points = [(edge, {"sc": number(NORMAL_OFFSET), "sk": "0", "fq": "0", "dt": "0", **data_levels(corner, edge)})
+              for edge in EDGES]
+    found, edge_time = run_points(cell, corner, setting, points, f"{cell.name}-td", f"normal clock-to-Q of {cell.name}")
+    result = {}
+    for record, edge in zip(found, EDGES):
+        pin = cell.fitted[0]
+        if not captured(record, pin, corner, edge) or delay(record, pin, edge_time) is None:
+            raise MethodError(f"{cell.name} {edge}: the output did not switch with data {NORMAL_OFFSET * 1e9:g} ns ahead")
+        result[edge] = delay(record, pin, edge_time)
+    return result
+
+
+def _run_block(cell, corner, setting, edge):
+    tran, stop = decks.transient(setting)
+    pin = node(cell.fitted[0])
+    sense = 1 if edge == "rise" else -1
+    return "\n".join([
+        "reset", tran, f"meas tran settled find v({pin}) at={number(stop - 1e-13)}",
+        f"let const.cap = ((settled - {number(_vmid(corner))}) * {sense}) gt 0",
+        "setplot const", "destroy all"])
+
+
+def balance_control(cell, corner, setting, edge, fine_steps=decks.FINE_STEPS):
+    run = _run_block(cell, corner, setting, edge)
+    levels = data_levels(corner, edge)
+    low, high = BRACKET
+    return f"""alterparam v0 = {levels['v0']}
+alterparam v1 = {levels['v1']}
+alterparam sk = 0
+alterparam fq = 0
+alterparam dt = 0
+let fault = 0
+let cap = 0
+let lo = {number(low)}
+let hi = {number(high)}
+alterparam sc = {number(low)}
+{run}
+let caplo = cap
+alterparam sc = {number(high)}
+{run}
+let caphi = cap
+if caplo
+  let fault = 1
+end
+if caphi eq 0
+  let fault = 1
+end
+let step = 0
+while step lt {COARSE_STEPS}
+  let mid = (lo + hi) / 2
+  set midtext = "$&mid"
+  let midr = $midtext
+  alterparam sc = $midtext
+{run}
+  if cap
+    let hi = midr
+  else
+    let lo = midr
+  end
+  let step = step + 1
+end
+set lotext = "$&lo"
+alterparam sc = $lotext
+let quantum = (hi - lo) / {2 ** fine_steps}
+set quantumtext = "$&quantum"
+let quantumr = $quantumtext
+alterparam fq = $quantumtext
+let klo = 0
+let khi = {2 ** fine_steps}
+alterparam sk = 0
+{run}
+if cap
+  let fault = 2
+end
+alterparam sk = {2 ** fine_steps}
+{run}
+if cap eq 0
+  let fault = 2
+end
+let step = 0
+while step lt {fine_steps}
+  let kmid = floor((klo + khi) / 2)
+  set ktext = "$&kmid"
+  alterparam sk = $ktext
+{run}
+  if cap
+    let khi = kmid
+  else
+    let klo = kmid
+  end
+  let step = step + 1
+end
+echo "@record balance"
+print lo quantumr klo khi fault caplo caphi
+echo "@end"
+"""
+
+
+def balance(cell, corner, edge, window, slews=None, tolerance=decks.PRODUCTION):
+    clock_slew, data_slew, load = slews or limits.point()
+    setting = Setting(clock_slew, data_slew, load, BRACKET[1], window, tolerance)
+    deck = decks.flop_deck(cell, corner, setting, balance_control(cell, corner, setting, edge),
+                           f"balance point of {cell.name}, data {edge}")
+    log = runner.run(cell.kit, deck, f"{cell.name}-balance-{edge}")
+    found = [record for record in runner.records(log) if record["label"] == "balance"]
+    if len(found) != 1:
+        raise runner.SimulationError(f"{cell.name} {edge}: the balance deck printed no result")
+    record = found[0]
+    if record["fault"] == 1:
+        raise MethodError(f"{cell.name} {edge}: the bracket ends {BRACKET[0] * 1e12:g} ps and {BRACKET[1] * 1e12:g} ps "
+                          f"give outcomes {record['caplo']:g} and {record['caphi']:g}, where one capture is needed")
+    if record["fault"] == 2:
+        raise MethodError(f"{cell.name} {edge}: the fine stage's ends gave the same outcome")
+    return Balance(record["lo"], record["quantumr"], int(record["klo"]), int(record["khi"]))
+
+
+def grid(cell, corner, edge, found, window, tolerance=decks.PRODUCTION):
+    """The log grid on both sides of the balance point, as [(signed dt, record)]."""
+    clock_slew, data_slew, load = limits.point()
+    setting = Setting(clock_slew, data_slew, load, BRACKET[1], window, tolerance)
+    points = []
+    for side in (1, -1):
+        for offset in grid_offsets():
+            points.append((f"{side} {offset!r}", {
+                "sc": number(found.coarse), "fq": number(found.quantum), "sk": number(found.count),
+                "dt": number(side * offset), **data_levels(corner, edge)}))
+    records, edge_time = run_points(cell, corner, setting, points, f"{cell.name}-grid-{edge}",
+                                    f"log grid of {cell.name}, data {edge}")
+    rows = []
+    for (label, parameters), record in zip(points, records):
+        side, offset = label.split()
+        pin = cell.fitted[0]
+        rows.append({"dt": int(side) * float(offset), "captured": captured(record, pin, corner, edge),
+                     "delay": delay(record, pin, edge_time)})
+    return rows
+
+
+def late_side(rows, edge, cell):
+    """The side of the balance point whose last crossing comes late, +1 for the capture side."""
+    smallest = min(abs(row["dt"]) for row in rows)
+    ends = {int(math.copysign(1, row["dt"])): row["delay"] for row in rows if abs(row["dt"]) == smallest}
+    for side, row_delay in ends.items():
+        expected = side > 0
+        for row in rows:
+            if math.copysign(1, row["dt"]) == side and row["captured"] != expected:
+                raise MethodError(f"{cell.name} {edge}: dt = {row['dt']:.3g} s settled on the wrong side of the balance point")
+    late = [side for side, value in ends.items() if value is not None]
+    if not late:
+        raise MethodError(f"{cell.name} {edge}: the output never crossed near the balance point on either side")
+    return max(late, key=lambda side: ends[side])
+
+
+def split_grid(rows, side, first_tw):
+    """Fitted points (even, dt up to Tw / 10) and unseen points (odd inside, and one beyond each end)."""
+    offsets = grid_offsets()
+    top = first_tw / 10
+    inside = [at for at, offset in enumerate(offsets) if offsets[1] <= offset <= top * (1 + 1e-9)]
+    if len(inside) < 6:
+        raise MethodError(f"the fit range 1e-15 s to {top:.3g} s holds only {len(inside)} grid points")
+    fitted = [at for at in inside if (at - 1) % 2 == 0]
+    unseen = [at for at in inside if (at - 1) % 2 == 1] + [inside[0] - 1, inside[-1] + 1]
+    by_offset = {round(abs(row["dt"]) / 1e-30): row for row in rows if math.copysign(1, row["dt"]) == side}
+
+    def pick(indices):
+        chosen = []
+        for at in sorted(indices):
+            row = by_offset.get(round(offsets[at] / 1e-30))
+            if row is None or row["delay"] is None:
+                raise MethodError(f"grid point dt = {offsets[at]:.3g} s has no crossing on the late side")
+            chosen.append((offsets[at], row["delay"]))
+        return chosen
+
+    return pick(fitted), pick(unseen)
+
+
+def characterise_edge(cell, corner, edge, td, tau_guess, tolerance=decks.PRODUCTION):
+    """Balance point, grid and fit of one edge, lengthening the window until it covers td + 14 tau."""
+    tau_estimate = tau_guess
+    for attempt in range(WINDOW_RETRIES + 1):
+        window = td + WINDOW_TAUS * tau_estimate
+        found = balance(cell, corner, edge, window, tolerance=tolerance)
+        rows = grid(cell, corner, edge, found, window, tolerance)
+        side = late_side(rows, edge, cell)
+        near = [(abs(row["dt"]), row["delay"]) for row in rows
+                if math.copysign(1, row["dt"]) == side and 1e-15 * 0.99 <= abs(row["dt"]) <= 1e-13 and row["delay"]]
+        a, tau = fit(*zip(*near))
+        first_tw = window_of(a, td, tau)
+        fitted, unseen = split_grid(rows, side, first_tw)
+        a, tau = fit(*zip(*fitted))
+        tw = window_of(a, td, tau)
+        residual = max(abs(value - (a - tau * math.log(offset))) for offset, value in fitted)
+        if window >= td + WINDOW_TAUS * tau:
+            return EdgeResult(edge=edge, td=td, s0=found.s0, tau=tau, tw=tw, side=side,
+                              fit_low=fitted[0][0], fit_high=fitted[-1][0], worst_residual=residual,
+                              grid=rows, balance=asdict(found) | {"width": found.width}, window=window)
+        print(f"  {cell.name} {edge}: window {window * 1e12:.0f} ps is short of td + {WINDOW_TAUS} tau, so it is lengthened")
+        tau_estimate = 1.1 * tau
+    raise MethodError(f"{cell.name} {edge}: the window stayed short of td + {WINDOW_TAUS} tau after {WINDOW_RETRIES} retries")

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second review of the plan and the specification followed. This table keeps each finding with the failing case, its severity, the fix that was built, and the test, run or pending row that covers it. A finding whose part is not built yet names its row in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ngspice's ``$&`` keeps six significant digits, so a bisected offset lost precision and late steps reran identical decks.
+     - high
+     - Coarse value, fine correction and dt are separate parameters summed in the deck. Both bracket ends are run first. The fine stage bisects an integer count of one quantum (see case 2 below).
+     - tests/test_simulation.py, twelve-digit offset whole and split, and fine steps ending one quantum wide
+   * - 2
+     - SG13G2's shipped 4 by 4 constraint index to 2.5 ns made the CI sample overrun its time.
+     - high
+     - Own 3 by 3 constraint index (10, 500, 1500 ps). CI rebuilds sky130_fd_sc_hd__dfxtp_1 completely and only the metastability attributes of sg13g2_dfrbp_1.
+     - .ci/run, and the two-core CI timing in doc/user_guide.md
+   * - 3
+     - The supply sweep's fixed window and bracket stopped it near 70 % of nominal.
+     - high
+     - Not built yet. The rule is kept with the part.
+     - asyncsettle:supply:* in signoff/pending
+   * - 4
+     - The histogram was normalised by the simulated cycles, not by Q, so Tw came out near Tc / 8.
+     - high
+     - Not built yet.
+     - asyncsettle:sweep:* in signoff/pending
+   * - 5
+     - The jitter check against the nominal sigma failed a correct simulator about one time in three.
+     - medium
+     - Not built yet.
+     - asyncsettle:sweep:* in signoff/pending
+   * - 6
+     - MTBF could be off by two with no check seeing it, because the fitted Tw is one-sided.
+     - high
+     - Not built yet.
+     - asyncsettle:mtbf:tool and asyncsettle:mtbf:chain in signoff/pending
+   * - 7
+     - A latch library cannot map the two-flop synchronizer.
+     - medium
+     - Not built yet.
+     - asyncsettle:yosys:* in signoff/pending
+   * - 8
+     - A 1 % of td rule failed the far cycles of latches in the sweep.
+     - medium
+     - Not built yet.
+     - asyncsettle:sweep:* in signoff/pending
+   * - 9
+     - The tie of setup to the metastability constants had no point where both hold.
+     - medium
+     - Dropped. One setup entry is reproduced at tight tolerances instead.
+     - tests/test_simulation.py, setup entry at tight tolerances within 1 ps
+   * - 10
+     - A log10 fit would have gone unseen if fits were cached.
+     - medium
+     - Only simulation logs are cached. Fits, checks and Liberty files are recomputed on every run.
+     - the log10 [[fault]] of signoff/sky130hd.toml
+   * - 11
+     - The doubled-length fault would be seen only if its cell were rebuilt, and a playback through the damaged preparation would agree with it.
+     - medium
+     - The fault is planted on sky130_fd_sc_hd__dfxtp_1, which CI rebuilds completely, and the playback reads build/extracted without the preparation code.
+     - the long-master-latch [[fault]] of signoff/sky130hd.toml
+   * - 12
+     - The quoted dfxtp_1 figures came from the plain netlist.
+     - low
+     - Measured again on the extracted netlist.
+     - reports/metastability.csv
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - If the undecided level of Q lies on the far side of 50 % for one data edge, the output crosses early and a first-crossing rule fits a glitch.
+     - high
+     - Capture is judged from the level at the end of the window. The grid runs dt on both sides of s0, each run records the last 50 % crossing, and each edge is fitted on the side whose last crossing comes late. On both cells built here that is the capture side for both edges.
+     - tests/test_direct.py, late side in both orders and a wrong settlement refused
+   * - 2
+     - A coarse stage of 24 steps ends below the six-digit rounding step, so the fine stage can search a bracket without s0.
+     - high
+     - The coarse stage stops after 10 steps, about 600 rounding steps wide. The fine stage fixes the rounded coarse value, checks its two ends, and bisects an integer count (19 steps) of a quantum near 1e-18 s.
+     - tests/test_direct.py, coarse bracket width; tests/test_simulation.py, fine stage one quantum wide
+   * - 3
+     - A histogram fit from t = tau includes settling that is not yet exponential, so its tau reads low.
+     - medium
+     - Not built yet. The fit must start at 2.3 tau, with far cycles shown to settle before that.
+     - asyncsettle:sweep:* in signoff/pending
+   * - 4
+     - A supply step sized from the faster previous step leaves fewer than 14 tau, so s0 and tau drift with no run failing.
+     - medium
+     - The direct method already compares its window with td + 14 tau from its own fit and repeats, up to two times, with a longer one. The supply sweep is not built yet.
+     - asyncsettle:supply:* in signoff/pending

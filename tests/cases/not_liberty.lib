@@ -1,0 +1,1 @@
+This text is not a Liberty library.

@@ -1,0 +1,119 @@
+"""Own checks: limits, worst picks and bad inputs"""
+
+import math
+
+import pytest
+
+from asyncsettle import checks, limits
+
+CASES = checks.ROOT / "tests" / "cases"
+TABLE = limits.load()
+MODEL = {"td": 322.7e-12, "tau": 69.5e-12, "tw": 5.7e-12}
+
+
+def figures(**changes):
+    found = {"unseen_ratio": 0.5, "captures_above": True, "captures_below": False,
+             "tw_difference": 0.1e-12, "tau_hand_pct": 1.0}
+    return found | changes
+
+
+def point_with_error(offset, error):
+    return offset, checks.predicted(MODEL, offset) + error
+
+
+def test_unseen_ratio_just_inside_and_past_the_limit():
+    print("checks: an unseen point just inside and just past max(5 % of tcq, 2 ps)")
+    offset = 1e-14
+    tcq = checks.predicted(MODEL, offset)
+    allowed = max(0.05 * tcq, 2e-12)
+    assert checks.unseen_ratio(MODEL, [point_with_error(offset, 0.999 * allowed)], TABLE) < 1
+    assert checks.unseen_ratio(MODEL, [point_with_error(offset, -1.001 * allowed)], TABLE) > 1
+    assert checks.verdicts(figures(unseen_ratio=0.999), TABLE)["unseen points"]
+    assert not checks.verdicts(figures(unseen_ratio=1.001), TABLE)["unseen points"]
+
+
+def test_unseen_floor_of_two_picoseconds():
+    print("checks: the 2 ps floor applies where 5 % of tcq is smaller")
+    small = {"td": 10e-12, "tau": 1e-12, "tw": 1e-13}
+    offset = 1e-14
+    tcq = checks.predicted(small, offset)
+    assert 0.05 * tcq < 2e-12
+    assert checks.unseen_ratio(small, [(offset, tcq + 1.9e-12)], TABLE) == pytest.approx(0.95)
+
+
+def test_unseen_ratio_takes_the_worst_in_either_order():
+    print("checks: the worst unseen point is found whichever comes first")
+    good, bad = point_with_error(1e-15, 1e-12), point_with_error(1e-13, 30e-12)
+    forward = checks.unseen_ratio(MODEL, [good, bad], TABLE)
+    backward = checks.unseen_ratio(MODEL, [bad, good], TABLE)
+    assert forward == backward == pytest.approx(30e-12 / (0.05 * bad[1]))
+
+
+def test_balance_point_verdict():
+    print("checks: capture at s0 + 1 ps and none at s0 - 1 ps, and each way of missing")
+    assert checks.verdicts(figures(), TABLE)["balance point"]
+    assert not checks.verdicts(figures(captures_above=False), TABLE)["balance point"]
+    assert not checks.verdicts(figures(captures_below=True), TABLE)["balance point"]
+    assert not checks.verdicts(figures(captures_above=False, captures_below=True), TABLE)["balance point"]
+
+
+def test_tw_limit():
+    print("checks: Tw refit just inside and just past 1 ps")
+    assert checks.verdicts(figures(tw_difference=0.999e-12), TABLE)["Tw"]
+    assert not checks.verdicts(figures(tw_difference=1.001e-12), TABLE)["Tw"]
+
+
+def test_tau_hand_limit():
+    print("checks: tau against the hand calculation just inside and just past 5 %")
+    assert checks.verdicts(figures(tau_hand_pct=4.99), TABLE)["tau hand calculation"]
+    assert not checks.verdicts(figures(tau_hand_pct=5.01), TABLE)["tau hand calculation"]
+
+
+def test_refit_window_recovers_tw():
+    print("checks: Tw refitted from unseen points with td fixed")
+    measured = [(offset, checks.predicted(MODEL, offset)) for offset in (1.3e-15, 2.4e-15, 7.5e-15, 4.2e-14, 1.3e-13)]
+    assert checks.refit_window(MODEL["td"], measured) == pytest.approx(MODEL["tw"], rel=1e-6)
+
+
+def test_hand_tau_refuses_equal_offsets():
+    print("checks: the hand calculation refuses two equal offsets")
+    with pytest.raises(checks.CheckError):
+        checks.hand_tau((1e-15, 9e-10), (1e-15, 8e-10))
+
+
+def test_unseen_needs_points():
+    print("checks: no unseen point is a failure, not a pass")
+    with pytest.raises(checks.CheckError):
+        checks.unseen_ratio(MODEL, [], TABLE)
+
+
+def test_unseen_offsets_need_room_beyond_the_ends():
+    print("checks: a fit range at the edge of the grid leaves no unseen point beyond it")
+    with pytest.raises(checks.CheckError):
+        checks.unseen_offsets(1e-16, 1e-13)
+
+
+@pytest.mark.parametrize("name", ["absent.lib", "no_metastability.lib", "cut_in_group.lib", "not_liberty.lib"])
+def test_bad_library_is_refused(name):
+    print(f"checks: {name} is refused")
+    with pytest.raises(checks.CheckError):
+        checks.read_model(CASES / name)
+
+
+@pytest.mark.parametrize("name", ["absent.lib", "no_metastability.lib", "cut_in_group.lib"])
+def test_check_command_fails_on_a_bad_library(name, tmp_path):
+    print(f"checks: asyncsettle check fails on {name}")
+    assert checks.main([CASES / name], "none:rise", tmp_path / "report.csv") == 1
+
+
+def test_check_command_fails_with_no_library(tmp_path):
+    print("checks: asyncsettle check with nothing to judge fails")
+    assert checks.main([], "none:rise", tmp_path / "report.csv") == 1
+
+
+def test_convergence_limits():
+    print("checks: convergence of s0 and tau just inside and just past 0.1 ps and 2 %")
+    inside = checks.convergence_verdicts({"s0_difference": 0.099e-12, "tau_difference_pct": 1.99}, TABLE)
+    past = checks.convergence_verdicts({"s0_difference": 0.101e-12, "tau_difference_pct": 2.01}, TABLE)
+    assert all(inside.values())
+    assert not any(past.values())

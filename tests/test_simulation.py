@@ -1,0 +1,130 @@
+"""Second simulations against the method's figures"""
+
+import math
+
+import numpy as np
+import pytest
+
+from asyncsettle import cells, characterise, decks, direct, interpolation, limits, liberty, nldm, runner
+from asyncsettle.decks import Setting, number
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+TABLE = limits.load()
+LIBRARY = characterise.LIBRARY / "sky130hd" / f"{CELL}__tt.lib"
+
+
+@pytest.fixture(scope="module")
+def cell():
+    found = cells.load(CELL)
+    return found, found.kit.corner("tt")
+
+
+@pytest.fixture(scope="module")
+def written():
+    return liberty.read(LIBRARY)
+
+
+def measured_offset(cell, corner, parameters, name):
+    """Clock edge minus the data edge's 50 % crossing, as ngspice placed it."""
+    clock_slew, data_slew, load = limits.point()
+    setting = Setting(clock_slew, data_slew, load, direct.BRACKET[1], 200e-12)
+    edge = setting.times()[2]
+    control = [f"alterparam {key} = {value}" for key, value in parameters.items()]
+    control += ["reset", f"tran 1e-12 {number(edge)} 0 5e-12",
+                f"meas tran crossing when v(d)={number(corner.vdd / 2)} rise=1",
+                f"let offset = {number(edge)} - crossing", 'echo "@record offset"', "print offset", 'echo "@end"']
+    deck = decks.flop_deck(cell, corner, setting, "\n".join(control), "offset probe")
+    found = runner.records(runner.run(cell.kit, deck, name))
+    return found[0]["offset"]
+
+
+def test_twelve_digit_offset_reaches_the_deck(cell):
+    print("simulation: a twelve-digit offset reaches the deck unchanged, whole and split")
+    cell, corner = cell
+    offset = 4.348123456789e-11
+    levels = direct.data_levels(corner, "rise")
+    whole = measured_offset(cell, corner, {"sc": number(offset), "sk": "0", "fq": "0", "dt": "0", **levels}, "offset-whole")
+    coarse, quantum, count = 4.3481e-11, 1.11771e-18, 2000
+    rest = offset - coarse - count * quantum
+    split = measured_offset(cell, corner, {"sc": number(coarse), "sk": str(count), "fq": number(quantum),
+                                           "dt": number(rest), **levels}, "offset-split")
+    assert abs(whole - offset) < 1e-20
+    assert abs(split - offset) < 1e-20
+
+
+def test_fine_stage_steps_are_distinct(cell):
+    print("simulation: the fine stage of the balance deck ends one quantum wide, below 1e-17 s")
+    cell, corner = cell
+    td = direct.normal_delays(cell, corner)["rise"]
+    found = direct.balance(cell, corner, "rise", td + direct.WINDOW_TAUS * td / 2)
+    assert found.count_high - found.count_low == 1
+    assert 0 < found.width < 1e-17
+
+
+def test_setup_entry_at_tight_tolerances(cell, written):
+    print("simulation: one setup entry reproduced at tight tolerances within the limit")
+    cell, corner = cell
+    arc = next(arc for arc in written["arcs"] if arc["timing_type"] == "setup_rising")
+    table = arc["tables"]["rise_constraint"]
+    clock_slew, data_slew = table["index_1"][1], table["index_2"][1]
+    stated = table["values"][1][1]
+    tight = nldm.constraint(cell, corner, "setup", "rise", clock_slew, data_slew, tolerance=decks.TIGHT)
+    print(f"  setup {stated * 1e12:.3f} ps written, {tight * 1e12:.3f} ps at tight tolerances")
+    assert abs(tight - stated) <= TABLE["liberty"]["setup_second_simulation_ps"] * 1e-12
+
+
+def test_td_against_the_delay_table(cell, written):
+    print("simulation: td of the metastability point against the written clock-to-Q table")
+    cell, corner = cell
+    clock_slew, _, load = limits.point()
+    arc = next(arc for arc in written["arcs"] if arc["timing_type"] == "rising_edge")
+    for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
+        table = arc["tables"][kind]
+        stated = interpolation.bilinear(np.array(table["index_1"]), np.array(table["index_2"]),
+                                        np.array(table["values"]), clock_slew, load)
+        td = written["attributes"][f"metastability_td_{edge}"]
+        print(f"  {edge}: td {td * 1e12:.2f} ps, table {stated * 1e12:.2f} ps")
+        assert abs(td - stated) <= max(0.05 * td, 2e-12)
+
+
+def small_signal_capacitance(cell, corner, pin, biases):
+    """Mean of the small-signal input capacitance over bias points across the swing."""
+    netlist, ports = decks.prepare(cell)
+    rest = {cell.clock: "0", cell.data: "0", **{name: "{vdd}" for name, level in cell.held.items() if level == "vdd"}}
+    rest.pop(pin)
+    lines = [f"* small-signal capacitance of {cell.name} pin {pin}", *cell.kit.header(corner), netlist.strip(),
+             ".param bias=0"]
+    lines += [f"v{decks.node(name)} {decks.node(name)} 0 {'{vdd}' if level == 'vdd' else 0}" for name, level in cell.kit.power_pins.items()]
+    lines += [f"vrest_{decks.node(name)} {decks.node(name)} 0 {level}" for name, level in rest.items()]
+    lines += [f"vpin {decks.node(pin)} 0 dc {{bias}} ac 1", f"xdut {' '.join(decks.node(name) for name in ports)} {cell.name}"]
+    lines += [f"cload_{decks.node(name)} {decks.node(name)} 0 5f" for name in cell.outputs]
+    control = [".control", "set noaskquit"]
+    for bias in biases:
+        control += [f"alterparam bias = {number(bias)}", "reset", "ac lin 1 1e6 1e6",
+                    "let farads = -imag(i(vpin)) / (2 * 3.141592653589793 * 1e6)",
+                    f'echo "@record {bias}"', "print farads", 'echo "@end"', "destroy all"]
+    deck = "\n".join(lines + control + ["quit", ".endc", ".end", ""])
+    found = runner.records(runner.run(cell.kit, deck, f"{cell.name}-ac-{pin}"))
+    values = [record["farads"] for record in found]
+    return float(np.trapz(values, biases) / (biases[-1] - biases[0]))
+
+
+def test_pin_capacitance_against_small_signal(cell):
+    print("simulation: charge over swing against the small-signal capacitance averaged over the swing")
+    cell, corner = cell
+    biases = list(np.linspace(0, corner.vdd, 13))
+    for pin in (cell.data, cell.clock):
+        ramp = nldm.pin_capacitance(cell, corner, pin)["capacitance"]
+        small = small_signal_capacitance(cell, corner, pin, biases)
+        print(f"  {pin}: {ramp * 1e15:.3f} fF by charge, {small * 1e15:.3f} fF small-signal")
+        assert small == pytest.approx(ramp, rel=0.15)
+
+
+def test_written_libraries_carry_the_mark_and_fit_the_size():
+    print("simulation: every committed library is marked as generated and under the size limit")
+    paths = sorted((characterise.LIBRARY).glob("*/*.lib"))
+    assert paths
+    for path in paths:
+        first = path.read_text().splitlines()[0]
+        assert "generated" in first.lower() and "asyncsettle" in first, path
+        assert path.stat().st_size <= TABLE["liberty"]["max_file_kb"] * 1024, path

@@ -1,0 +1,40 @@
+# asyncsettle
+
+asyncsettle measures the metastability resolution constant tau and the window Tw of open-kit flip-flops with ngspice, and writes them, together with clock-to-Q and setup/hold tables, into one Liberty file per cell that OpenSTA and Yosys read. tau and Tw come from the direct balance-point method: the data-to-clock offset is bisected to the balance point s0, and the clock-to-Q delay is fitted on a logarithmic grid of offsets dt = s - s0 as tcq = td + tau ln(Tw / dt).
+
+Every number comes from the project's own ngspice runs on the C-extracted layout netlists of the kits installed on this machine. No table is copied from a shipped library, and a failed run stops its job with deck and log kept.
+
+## Cells
+
+| Cell | Kit | Corner | Library |
+|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | sky130hd | tt, 1.8 V, 25 C | lib/sky130hd/sky130_fd_sc_hd__dfxtp_1__tt.lib |
+| sg13g2_dfrbp_1 | ihp-sg13g2 | typ, 1.2 V, 25 C | lib/sg13g2/sg13g2_dfrbp_1__typ.lib |
+
+The other cells of the design are listed in signoff/pending until they are built.
+
+## Two commands
+
+On a fresh machine of this kind (ngspice, OpenSTA, Yosys, Magic, Netgen, the kits in $PDK_ROOT and `signoff` on PATH), run from the repository root:
+
+| Command | What it does |
+|---|---|
+| `make` | installs the Python environment, extracts the netlists, characterises both cells on every core into build/lib, checks them, publishes those that pass into lib/ and writes reports/metastability.csv |
+| `make test` | installs the Python environment and runs `build/venv/bin/python -m pytest -q tests` |
+
+CI runs `bash .ci/run`, which also rebuilds the CI sample and runs the sign-off. The user guide in doc/user_guide.md gives the method, the outputs and the measured CI times.
+
+## Sign-off
+
+The project needs the machine's `signoff` command, which judges the written libraries against fresh ngspice runs, OpenSTA and Yosys:
+
+```
+signoff run signoff/sky130hd.toml
+signoff run signoff/sg13g2.toml
+```
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints at the end of every run.
+
+## Packages
+
+The package index served every Python package the project imports: numpy, scipy, spicelib (which launches ngspice), liberty-parser (which reads and writes Liberty) and pytest.
