@@ -100,15 +100,10 @@ def flop_deck(cell, corner, setting, control, title, netlist=None):
         control=control)
 
 
-def levels(vdd, data_rise):
-    return (0.0, vdd) if data_rise else (vdd, 0.0)
-
-
 def transient(setting):
+    """The tran line and the end of the window, at which levels are read."""
     *_, stop = setting.times()
     step = setting.tolerance.max_step
-    return f"tran {number(step)} {number(stop)} 0 {number(step)}", stop
-
-
-def settled(pin, stop, vdd, name):
-    return f"meas tran {name} find v({node(pin)}) at={number(stop)}"
+    # Stop an odd fraction of a step past the window, because a stop time on a whole number of maximum
+    # steps can end the run with a time step too small at its last point.
+    return f"tran {number(step)} {number(stop + 0.37 * step)} 0 {number(step)}", stop

@@ -295,7 +295,9 @@ def late_side(rows, edge, cell):
 def split_grid(rows, side, first_tw):
     """Fitted points (even, dt up to Tw / 10) and unseen points (odd inside, and one beyond each end)."""
     offsets = grid_offsets()
-    top = first_tw / 10
+
+    # Cap the range one grid point short of the end, so that an unseen point always lies beyond it
+    top = min(first_tw / 10, offsets[-2])
     inside = [at for at, offset in enumerate(offsets) if offsets[1] <= offset <= top * (1 + 1e-9)]
     if len(inside) < 6:
         raise MethodError(f"the fit range 1e-15 s to {top:.3g} s holds only {len(inside)} grid points")
