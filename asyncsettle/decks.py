@@ -14,7 +14,7 @@ FINE_COUNT = 2 ** FINE_STEPS
 
 class _Template(string.Template):
     delimiter = "@"
-    pattern = r"@(?:(?P<escaped>@)|(?P<named>[a-z_]+)@|(?P<braced>\b\B)|(?P<invalid>))"
+    pattern = r"@(?:(?P<escaped>@)|(?P<named>[a-z_][a-z0-9_]*)@|(?P<braced>\b\B)|(?P<invalid>))"
 
 
 def template(name):
@@ -31,8 +31,11 @@ class Tolerance:
     max_step: float
 
 
-PRODUCTION = Tolerance(1e-4, 5e-12)
-TIGHT = Tolerance(1e-6, 1e-12)
+# The maximum steps sit just under 5 ps and 1 ps, because a source ramp that spans a whole number of
+# maximum steps (2105 ps for a 1263 ps slew) lands a step a rounding error short of the corner, and
+# ngspice then stops with a time step too small.
+PRODUCTION = Tolerance(1e-4, 4.9937e-12)
+TIGHT = Tolerance(1e-6, 0.99873e-12)
 
 
 def node(pin):

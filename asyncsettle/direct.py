@@ -163,79 +163,12 @@ def _run_block(cell, corner, setting, edge):
 
 
 def balance_control(cell, corner, setting, edge, fine_steps=decks.FINE_STEPS):
-    run = _run_block(cell, corner, setting, edge)
     levels = data_levels(corner, edge)
     low, high = BRACKET
-    return f"""alterparam v0 = {levels['v0']}
-alterparam v1 = {levels['v1']}
-alterparam sk = 0
-alterparam fq = 0
-alterparam dt = 0
-let fault = 0
-let cap = 0
-let lo = {number(low)}
-let hi = {number(high)}
-alterparam sc = {number(low)}
-{run}
-let caplo = cap
-alterparam sc = {number(high)}
-{run}
-let caphi = cap
-if caplo
-  let fault = 1
-end
-if caphi eq 0
-  let fault = 1
-end
-let step = 0
-while step lt {COARSE_STEPS}
-  let mid = (lo + hi) / 2
-  set midtext = "$&mid"
-  let midr = $midtext
-  alterparam sc = $midtext
-{run}
-  if cap
-    let hi = midr
-  else
-    let lo = midr
-  end
-  let step = step + 1
-end
-set lotext = "$&lo"
-alterparam sc = $lotext
-let quantum = (hi - lo) / {2 ** fine_steps}
-set quantumtext = "$&quantum"
-let quantumr = $quantumtext
-alterparam fq = $quantumtext
-let klo = 0
-let khi = {2 ** fine_steps}
-alterparam sk = 0
-{run}
-if cap
-  let fault = 2
-end
-alterparam sk = {2 ** fine_steps}
-{run}
-if cap eq 0
-  let fault = 2
-end
-let step = 0
-while step lt {fine_steps}
-  let kmid = floor((klo + khi) / 2)
-  set ktext = "$&kmid"
-  alterparam sk = $ktext
-{run}
-  if cap
-    let khi = kmid
-  else
-    let klo = kmid
-  end
-  let step = step + 1
-end
-echo "@record balance"
-print lo quantumr klo khi fault caplo caphi
-echo "@end"
-"""
+    text = decks.template("balance.control").substitute(
+        v0=levels["v0"], v1=levels["v1"], low=number(low), high=number(high), run=_run_block(cell, corner, setting, edge),
+        coarse_steps=COARSE_STEPS, fine_count=2 ** fine_steps, fine_steps=fine_steps)
+    return text.split("\n", 1)[1]
 
 
 def balance(cell, corner, edge, window, slews=None, tolerance=decks.PRODUCTION):

@@ -11,7 +11,7 @@ from .direct import NORMAL_OFFSET, captured, data_levels, run_points
 CONSTRAINT_SLEWS = (10e-12, 500e-12, 1500e-12)
 MIDPOINT_PCT = 5.0
 MIDPOINT_PS = 2.0
-REFINE_ROUNDS = 2
+REFINE_ROUNDS = 3
 CONSTRAINT_STEPS = 16
 PUSH_OUT = 0.10
 
@@ -133,18 +133,37 @@ def timing_tables(cell, corner, index=None):
                    for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
         measured = runner.parallel(timing_point, centres, f"{cell.name} cell centres")
         misses = midpoint_misses(tables, centres, measured)
-        print(f"  {cell.name}: {len(misses)} cell centres miss {MIDPOINT_PCT:g} % or {MIDPOINT_PS:g} ps in round {round_number}")
+        print(f"  {cell.name}: {len(misses)} cell centres miss {MIDPOINT_PCT:g} % or {MIDPOINT_PS:g} ps in round {round_number}"
+              + (f", worst {describe_miss(max(misses, key=lambda miss: miss[-1]))}" if misses else ""))
         if not misses:
             return tables, {"slews": slews, "loads": loads, "rounds": round_number}
         if round_number == REFINE_ROUNDS:
             worst = max(misses, key=lambda miss: miss[-1])
-            raise TableError(f"{cell.name}: cell centres still miss after {REFINE_ROUNDS} refinements, worst {worst}")
-        for _, _, slew, load, *_ in misses:
-            slews_near = [value for value in slews if value < slew][-1], [value for value in slews if value > slew][0]
-            loads_near = [value for value in loads if value < load][-1], [value for value in loads if value > load][0]
-            slews.append(sum(slews_near) / 2)
-            loads.append(sum(loads_near) / 2)
-        slews, loads = sorted(set(slews)), sorted(set(loads))
+            raise TableError(f"{cell.name}: cell centres still miss after {REFINE_ROUNDS} refinements, worst {describe_miss(worst)}")
+        added_slews, added_loads = refinement(slews, loads, misses)
+        slews, loads = sorted(set(slews) | added_slews), sorted(set(loads) | added_loads)
+
+
+def describe_miss(miss):
+    pin, kind, slew, load, stated, value, ratio = miss
+    return (f"{pin} {kind} at slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF: table {stated * 1e12:.4g} ps, "
+            f"ngspice {value * 1e12:.4g} ps ({ratio:.2f} times the bound)")
+
+
+def refinement(slews, loads, misses):
+    """Index points to add: a load midpoint where an interval misses at two or more slews, a slew midpoint
+    where one misses at two or more loads, and both for a miss that stands alone."""
+    cells_missed = {(sum(value < slew for value in slews) - 1, sum(value < load for value in loads) - 1)
+                    for _, _, slew, load, *_ in misses}
+    added_slews, added_loads = set(), set()
+    for row, column in cells_missed:
+        along_slews = sum(1 for other, same in cells_missed if same == column) >= 2
+        along_loads = sum(1 for same, other in cells_missed if same == row) >= 2
+        if along_slews or not along_loads:
+            added_loads.add((loads[column] + loads[column + 1]) / 2)
+        if along_loads or not along_slews:
+            added_slews.add((slews[row] + slews[row + 1]) / 2)
+    return added_slews, added_loads
 
 
 def _assemble(cell, slews, loads, grid):
@@ -202,55 +221,12 @@ def constraint_control(cell, corner, setting, kind, edge):
         fixed["hold"] = "1"
     else:
         fixed["sc"] = number(ahead)
-    assign = "\n".join(f"alterparam {key} = {value}" for key, value in fixed.items())
-    edge_time = setting.times()[2]
-    return f"""{assign}
-let ok = 0
-let normal = 0
-let tedgeval = {number(edge_time)}
-let limitval = 1
-alterparam {moved} = {number(ahead if kind == 'setup' else NORMAL_OFFSET)}
-reset
-{tran}
-meas tran settled find v({pin}) at={number(stop - 1e-13)}
-meas tran crossing when v(mark_{pin})={vmid} cross=last
-let const.limitval = (crossing - {number(edge_time)}) * {1 + PUSH_OUT}
-let const.normal = crossing - {number(edge_time)}
-setplot const
-destroy all
-let fault = 0
-let lo = {number(low)}
-let hi = {number(high)}
-alterparam {moved} = {number(low)}
-{run}
-let oklo = ok
-alterparam {moved} = {number(high)}
-{run}
-let okhi = ok
-if oklo
-  let fault = 1
-end
-if okhi eq 0
-  let fault = 1
-end
-let step = 0
-while step lt {CONSTRAINT_STEPS}
-  let mid = (lo + hi) / 2
-  set midtext = "$&mid"
-  let midr = $midtext
-  alterparam {moved} = $midtext
-{run}
-  if ok
-    let hi = midr
-  else
-    let lo = midr
-  end
-  let step = step + 1
-end
-echo "@record constraint"
-print lo hi normal fault oklo okhi
-echo "@end"
-"""
+    text = decks.template("constraint.control").substitute(
+        assign="\n".join(f"alterparam {key} = {value}" for key, value in fixed.items()),
+        edge_time=number(setting.times()[2]), moved=moved, normal_offset=number(ahead if kind == "setup" else NORMAL_OFFSET),
+        tran=tran, pin=pin, level_time=number(stop - 1e-13), vmid=vmid, push_out=1 + PUSH_OUT, low=number(low),
+        high=number(high), run=run, steps=CONSTRAINT_STEPS)
+    return text.split("\n", 1)[1]
 
 
 def constraint(cell, corner, kind, edge, clock_slew, data_slew, tolerance=decks.PRODUCTION):

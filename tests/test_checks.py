@@ -117,3 +117,18 @@ def test_convergence_limits():
     past = checks.convergence_verdicts({"s0_difference": 0.101e-12, "tau_difference_pct": 2.01}, TABLE)
     assert all(inside.values())
     assert not any(past.values())
+
+
+@pytest.mark.parametrize("change", [('time_unit : "1ns";', 'time_unit : "1 fortnight";'),
+                                    ("library (sky130_fd_sc_hd__dfxtp_1__tt) {", "library sky130_fd_sc_hd__dfxtp_1__tt {"),
+                                    ("metastability_tau_rise : ", "metastability_tau_rise : fast")])
+def test_garbled_written_library_is_refused(change, tmp_path):
+    print(f"checks: a written library with {change[1]!r} is refused")
+    path = checks.ROOT / "lib" / "sky130hd" / "sky130_fd_sc_hd__dfxtp_1__tt.lib"
+    text = path.read_text()
+    assert change[0] in text
+    garbled = tmp_path / path.name
+    garbled.write_text(text.replace(change[0], change[1], 1))
+    with pytest.raises(checks.CheckError):
+        checks.read_model(garbled)
+    assert checks.main([garbled], "none:rise", tmp_path / "report.csv") == 1

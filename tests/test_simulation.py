@@ -24,18 +24,22 @@ def written():
     return liberty.read(LIBRARY)
 
 
-def measured_offset(cell, corner, parameters, name):
-    """Clock edge minus the data edge's 50 % crossing, as ngspice placed it."""
+def offset_error(cell, corner, offset, parameters, name):
+    """Largest gap, in seconds, between the bench's data ramp and a reference ramp placed at the offset in Python."""
     clock_slew, data_slew, load = limits.point()
     setting = Setting(clock_slew, data_slew, load, direct.BRACKET[1], 200e-12)
     edge = setting.times()[2]
+    centre = edge - offset
+    reference = (f"vreference reference 0 pwl(0 0 {number(centre - setting.data_ramp / 2)} 0 "
+                 f"{number(centre + setting.data_ramp / 2)} {number(corner.vdd)})")
     control = [f"alterparam {key} = {value}" for key, value in parameters.items()]
     control += ["reset", f"tran 1e-12 {number(edge)} 0 5e-12",
-                f"meas tran crossing when v(d)={number(corner.vdd / 2)} rise=1",
-                f"let offset = {number(edge)} - crossing", 'echo "@record offset"', "print offset", 'echo "@end"']
+                "let gap = maximum(abs(v(d) - v(reference)))", 'echo "@record gap"', "print gap", 'echo "@end"']
     deck = decks.flop_deck(cell, corner, setting, "\n".join(control), "offset probe")
+    deck = deck.replace("\n.control", f"\n{reference}\n.control", 1)
     found = runner.records(runner.run(cell.kit, deck, name))
-    return found[0]["offset"]
+    slope = corner.vdd / setting.data_ramp
+    return found[0]["gap"] / slope
 
 
 def test_twelve_digit_offset_reaches_the_deck(cell):
@@ -43,13 +47,14 @@ def test_twelve_digit_offset_reaches_the_deck(cell):
     cell, corner = cell
     offset = 4.348123456789e-11
     levels = direct.data_levels(corner, "rise")
-    whole = measured_offset(cell, corner, {"sc": number(offset), "sk": "0", "fq": "0", "dt": "0", **levels}, "offset-whole")
+    whole = offset_error(cell, corner, offset, {"sc": number(offset), "sk": "0", "fq": "0", "dt": "0", **levels},
+                         "offset-whole")
     coarse, quantum, count = 4.3481e-11, 1.11771e-18, 2000
     rest = offset - coarse - count * quantum
-    split = measured_offset(cell, corner, {"sc": number(coarse), "sk": str(count), "fq": number(quantum),
-                                           "dt": number(rest), **levels}, "offset-split")
-    assert abs(whole - offset) < 1e-20
-    assert abs(split - offset) < 1e-20
+    split = offset_error(cell, corner, offset, {"sc": number(coarse), "sk": str(count), "fq": number(quantum),
+                                                "dt": number(rest), **levels}, "offset-split")
+    print(f"  gap {whole:.3g} s whole, {split:.3g} s split")
+    assert whole < 1e-20 and split < 1e-20
 
 
 def test_fine_stage_steps_are_distinct(cell):
@@ -106,7 +111,7 @@ def small_signal_capacitance(cell, corner, pin, biases):
     deck = "\n".join(lines + control + ["quit", ".endc", ".end", ""])
     found = runner.records(runner.run(cell.kit, deck, f"{cell.name}-ac-{pin}"))
     values = [record["farads"] for record in found]
-    return float(np.trapz(values, biases) / (biases[-1] - biases[0]))
+    return float(np.trapezoid(values, biases) / (biases[-1] - biases[0]))
 
 
 def test_pin_capacitance_against_small_signal(cell):

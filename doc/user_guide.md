@@ -1,0 +1,97 @@
+# asyncsettle user guide
+
+asyncsettle characterises flip-flops of the open kits with ngspice and writes one Liberty file per cell and corner. Besides the usual clock-to-Q and setup/hold tables, each file carries the metastability resolution constant tau and the window Tw of both output edges, measured by the direct balance-point method.
+
+## The direct method
+
+Each cell is simulated on the C-extracted layout netlist that `signoff extract` writes to build/extracted/CELL.spice, the netlist the sign-off simulates too. The device models, temperature, supply and .spiceinit settings are those of the sign-off's own decks (libs.tech/combined on sky130 with `set ngbehavior=hsa`, the kit's .spiceinit and `PDK=ihp-sg13g2` on SG13G2, `set num_threads=1` everywhere).
+
+The bench drives the clock and data pins with straight ramps. A table slew S, measured between the 20 % and 80 % thresholds of the kit's header, is a full-swing ramp of S / 0.6. Every bench first stores the old data value with a full clock cycle, and then holds the clock at its active level for the whole measured window, so the back edge never reaches a resolving latch. The window after the decision edge lasts td + 14 tau.
+
+| Step | What is run | Runs an edge |
+|---|---|---|
+| Normal delay | td is clock-to-Q with data 1 ns ahead of the decision edge | 1 |
+| Balance point | s0 is bisected in one ngspice control loop: both bracket ends (-200 ps and +400 ps), 10 coarse steps, both ends of the fine stage, and 19 fine steps of an integer count of one quantum | 33 |
+| Log grid | dt = s - s0 from 1e-15 s to 1e-11 s at 8 points a decade, one point below, on both sides of s0 | 68 |
+| Fit | tcq = a - tau ln(dt) by least squares on the even grid points from 1e-15 s to Tw / 10 of a first estimate, with td fixed, so Tw = exp((a - td) / tau) | none |
+
+The data offset reaches the deck as three parameters, a coarse value, a count of quanta and dt, summed in the deck, because ngspice's `$&` substitution keeps six significant digits. The fine stage fixes the rounded coarse value and bisects an integer count, so every trial offset reaches the deck exactly and s0 is known to about 1e-18 s.
+
+Capture is judged from the output level at the end of the window, never from a first crossing. Each run records the last 50 % crossing of the output, and each data edge is fitted on the side of s0 whose last crossing comes late. Where the fit shows that the window was shorter than td + 14 tau, the balance point and grid are run again with a longer window, up to two times, and the edge fails after that.
+
+A run that fails, or a measure that finds no crossing where one is expected, stops the job with its deck and log kept in build/runs. Simulation logs are cached under build/cache by a hash of deck, netlist and settings. Fits, checks and Liberty files are recomputed on every run.
+
+| Setting | Production | Tight |
+|---|---|---|
+| reltol | 1e-4 | 1e-6 |
+| abstol, vntol | 1e-15, 1e-9 | 1e-15, 1e-9 |
+| maximum step | 4.9937 ps | 0.99873 ps |
+| integration | gear | gear |
+
+The maximum steps sit just under 5 ps and 1 ps, because a ramp spanning a whole number of maximum steps can stop ngspice with a time step too small at the ramp's corner.
+
+## Tables
+
+| Liberty content | Source |
+|---|---|
+| Units, thresholds, slew derate, nominal and operating conditions | the kit's shipped header, read with liberty-parser |
+| Function and ff group | cells/CELL.toml |
+| Area | the kit's LEF |
+| Input pin capacitance | charge drawn by a ramp into the pin, over the swing, rise and fall |
+| CLK-to-Q delay and transition, rise and fall | own runs on the kit's index for that arc, with points added where a simulated cell centre misses bilinear interpolation by 5 % or 2 ps |
+| Setup and hold, rise and fall | own runs on a 3 by 3 index of clock and data slews (10, 500, 1500 ps) |
+| Metastability attributes | the direct method, as cell-level user attributes declared with define() |
+
+The setup or hold time is the data offset at which clock-to-Q pushes out 10 % over its normal value, or the cell fails to store, found by 16 bisection steps in one control loop after both bracket ends are run.
+
+| Attribute (per edge, _rise or _fall) | Meaning |
+|---|---|
+| metastability_tau | tau |
+| metastability_tw | Tw, one-sided, on the late side |
+| metastability_balance | s0, data before the decision edge |
+| metastability_td | td |
+| metastability_side | +1 where the late side is the capture side, -1 otherwise |
+| metastability_window | the window after the decision edge |
+| metastability_fit_low, metastability_fit_high | the fitted range of dt |
+| metastability_clock_slew, metastability_data_slew, metastability_load | the measurement point (50 ps, 50 ps, 5 fF), once per cell |
+
+Times are written in the kit's time unit with twelve significant digits, so s0 keeps 1e-20 s. The _rise attributes belong to data rising, that is Q rising on a non-inverting output.
+
+## Using it
+
+| Command | Result |
+|---|---|
+| `make` | characterises the cells of the Makefile into build/lib, checks them, copies those that pass into lib/ and writes reports/metastability.csv |
+| `make test` | runs the tests |
+| `python -m asyncsettle characterise CELL ... --out DIR` | characterises cells into DIR/KIT/CELL__CORNER.lib |
+| `python -m asyncsettle characterise CELL --attributes-only CELL --out DIR` | runs the direct method again and takes tables and capacitances from the library in lib/ |
+| `python -m asyncsettle check LIB ... [--publish lib]` | plays the written models back in ngspice and writes the report |
+
+Every command runs one worker a core (ASYNCSETTLE_WORKERS overrides the count), one ngspice process a deck, and prints its progress.
+
+## Own checks
+
+`asyncsettle check` reads each written Liberty file and plays the model back in ngspice on build/extracted/CELL.spice, read directly and not through the netlist preparation. It fails when any check misses or cannot run, and `--publish` leaves a cell that misses out of lib/ and prints the pending row to add.
+
+| Check | Bound |
+|---|---|
+| Unseen points | worst of abs(error) / max(5 % of tcq, 2 ps) at most 1, over the odd grid points inside the fitted range and the grid point beyond each end |
+| Balance point | the cell captures at s0 + 1 ps and does not at s0 - 1 ps |
+| Tw | Tw refitted from the unseen-point runs with td fixed, within 1 ps |
+| tau against a hand calculation | the two-point slope of the first and last unseen points inside the range, within 5 % |
+| Convergence | sky130_fd_sc_hd__dfxtp_1, data rising, at tight tolerances: s0 within 0.1 ps and tau within 2 % |
+
+These bounds are those of spec/limits.toml.
+
+## Sign-off
+
+`signoff run signoff/sky130hd.toml` and `signoff run signoff/sg13g2.toml` judge the committed libraries: OpenSTA and Yosys read them, the functions match the transistors, each table agrees with fresh ngspice runs, and the median against the kit's own tables is within 10 %. The [[rebuilt]] entries compare each committed library with the one CI rebuilds into build/lib. Only SIGNOFF PASS is signed off. What is not built yet stands in signoff/pending.
+
+| Fault (tests/faults) | Caught by |
+|---|---|
+| log10_fit.patch, the fit takes log10 of dt | rebuilt, on tau and Tw of sky130_fd_sc_hd__dfxtp_1 |
+| long_master_latch.patch, X10 of the dfxtp_1 master latch at twice its length in the netlist preparation | rebuilt, on s0, tau and Tw of sky130_fd_sc_hd__dfxtp_1 |
+
+## Notes
+
+Tw is one-sided, as fitted. It counts only the data edges on the late side of s0, following the convention of the Kinniment slides titled Results (the second set). Data arriving on the other side also leaves the master undecided for a while, so an MTBF computed from this Tw can be up to two times high.
