@@ -211,7 +211,7 @@ def write(model, path):
             family = _family(kind)
             shape = np.shape(table["values"])
             templates.setdefault(_template_name(family, shape), (family, shape))
-    for name, (family, shape) in templates.items():
+    for name, (family, shape) in sorted(templates.items()):
         lines.append(f"  lu_table_template ({name}) {{")
         for axis in range(1, len(shape) + 1):
             lines.append(f"    variable_{axis} : {TABLE_VARIABLES[family][axis - 1]};")
@@ -297,14 +297,14 @@ def _pin(pin, attributes, model, time_unit, cap_unit):
         else:
             raise LibertyError(f"pin {pin}: no unit is known for attribute {key}")
 
-    for arc in model["arcs"]:
-        if arc["pin"] != pin:
-            continue
+    # Order arcs and tables the same way, however the model was assembled
+    arcs = sorted((arc for arc in model["arcs"] if arc["pin"] == pin), key=lambda arc: (arc["related_pin"], arc["timing_type"]))
+    for arc in arcs:
         lines.append("      timing () {")
         for key in ARC_TEXTS:
             if key in arc:
                 lines.append(f"        {key} : {_quote(arc[key])};")
-        for kind, table in arc["tables"].items():
+        for kind, table in sorted(arc["tables"].items()):
             lines += _table(kind, table, time_unit, cap_unit)
         lines.append("      }")
     lines.append("    }")
