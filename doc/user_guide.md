@@ -57,6 +57,26 @@ The setup or hold time is the data offset at which clock-to-Q pushes out 10 % ov
 
 Times are written in the kit's time unit with twelve significant digits, so s0 keeps 1e-20 s. The _rise attributes belong to data rising, that is Q rising on a non-inverting output.
 
+## Results
+
+The committed libraries hold these figures. They come from `make`'s two steps, `asyncsettle characterise sky130_fd_sc_hd__dfxtp_1 sg13g2_dfrbp_1 --out build/lib` and `asyncsettle check ... --publish lib`, at commit fa834ab on 2026-12-19, and reports/metastability.csv carries them with the check figures.
+
+| Cell | Edge | td (ps) | s0 (ps) | tau (ps) | Tw (ps) | Fitted dt (s) |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | rise | 322.89 | 43.485 | 69.18 | 5.683 | 1e-15 to 3.2e-13 |
+| sky130_fd_sc_hd__dfxtp_1 | fall | 324.83 | 101.202 | 62.66 | 10.578 | 1e-15 to 5.6e-13 |
+| sg13g2_dfrbp_1 | rise | 183.09 | 114.675 | 75.54 | 19.215 | 1e-15 to 1e-12 |
+| sg13g2_dfrbp_1 | fall | 182.90 | 118.572 | 68.71 | 25.521 | 1e-15 to 1.8e-12 |
+
+On every edge the late side is the capture side. The extracted sky130_fd_sc_hd__dfxtp_1, data rising, lands within 0.5 % of the figures the plan quoted (td 322.7 ps, s0 43.48 ps, tau 69.5 ps, Tw 5.7 ps). Its falling edge bends away from the log line above about 1e-13 s, so its fit has a worst residual of 5.5 ps where the rising edge has 0.9 ps. On sg13g2_dfrbp_1 tau is larger than td / 2 and Tw is three to five times that of dfxtp_1, so the fitted range reaches past 1 ps.
+
+| Sign-off figure (signoff run, 2026-12-19) | sky130hd | sg13g2 |
+|---|---|---|
+| median error of delays and slews against the kit's tables (bound 10 %) | 5.6 % | 2.5 % |
+| median error of setup and hold against the kit's tables (not judged) | 10.8 % | 23.4 % |
+
+The constraint figures differ from the kits' because the definitions differ. This project takes the 10 % push-out of clock-to-Q, and the sign-off only checks that the cell works at each setup and hold and is disturbed 30 % short of it.
+
 ## Using it
 
 | Command | Result |
