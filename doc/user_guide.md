@@ -115,3 +115,20 @@ These bounds are those of spec/limits.toml.
 ## Notes
 
 Tw is one-sided, as fitted. It counts only the data edges on the late side of s0, following the convention of the Kinniment slides titled Results (the second set). Data arriving on the other side also leaves the master undecided for a while, so an MTBF computed from this Tw can be up to two times high.
+
+## CI time
+
+CI runs `bash .ci/run` on a fresh clone. These times were measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit 59b89b0 on 2026-12-19, so on two cores, with an empty cache. The estimates are the plan's, and the plan's total also counts parts that are not built yet (sweep checks, MTBF, CharLib and supply-sweep samples).
+
+| Step | Measured on two cores | Plan's estimate |
+|---|---|---|
+| Python environment and packages | 69 s | 3 min |
+| extraction of the two netlists | 5 s | 1 min (six netlists) |
+| sky130_fd_sc_hd__dfxtp_1 complete | 463 s | 3 min |
+| sg13g2_dfrbp_1 metastability attributes | 106 s | 3 min |
+| own checks of both libraries, with the convergence run | 151 s | 4 min |
+| tests | 80 s | not estimated |
+| two sign-off runs, with the two faults | 495 s | 15 min |
+| total | 1370 s (23 min) | 44 min against a 60 min limit |
+
+The complete dfxtp_1 run is the step the plan underestimated. Its 36 setup and hold searches run 19 transients each, and the searches at 1500 ps slews simulate about 17 ns at a 5 ps step.
