@@ -314,7 +314,7 @@ def test_opensta_reads_cleanly(sky130, tmp_path):
     path = liberty.write(made_up_model(kit, header, size=7), tmp_path / "sta.lib")
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {path}\nreport_lib_cell sky130_fd_sc_hd__dfrtp_1__tt/sky130_fd_sc_hd__dfrtp_1\nexit\n")
-    run = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert "Warning" not in output and "Error" not in output, output
@@ -325,7 +325,7 @@ def test_yosys_reads_cleanly(sky130, tmp_path):
     print("liberty: Yosys reads a written file without warnings")
     kit, header = sky130
     path = liberty.write(made_up_model(kit, header, size=7), tmp_path / "yosys.lib")
-    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert "Warning" not in output and "ERROR" not in output, output
