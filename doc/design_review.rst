@@ -108,3 +108,48 @@ Second review
      - medium
      - The direct method already compares its window with td + 14 tau from its own fit and repeats, up to two times, with a longer one. The supply sweep is not built yet.
      - asyncsettle:supply:* in signoff/pending
+
+Review of the method as built
+-----------------------------
+
+The changes made to the direct method while building it (the two-stage bisection on an integer count, the settled-level capture with the last crossing, the grid on both sides of s0, the window retry, the maximum steps, the setup and hold bisection and the table refinement) had one fresh review, which saw only the issues and the changed plan and ran nothing. Its findings were then worked against the built code and the committed runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Tw covers only the late side of s0. On the other side the output can sit near its undecided level for hundreds of ps without crossing 50 %, so the window a receiver sees can be up to twice the written Tw, and on a cell whose late side is -1 the 10 % push-out of setup follows the early crossing.
+     - medium
+     - Held as the plan's convention, which the user guide states. On both cells built here the late side is +1 for both edges, so setup follows the resolving crossing. The other side's window is the chain bench's finding.
+     - asyncsettle:mtbf:chain in signoff/pending
+   * - 2
+     - The own checks cannot see s0 off by a fraction of a femtosecond. A 0.4 fs error raises the fitted tau about 6 % and the two-point hand calculation with it, while the 1 ps balance check passes.
+     - medium
+     - A test plays back each committed library at s0 + 0.1 fs and s0 - 0.1 fs on both edges, beside the 1 ps check of the specification.
+     - tests/test_simulation.py, balance point to a tenth of a femtosecond
+   * - 3
+     - A window of td + 14 tau is too short for the slow table corners, and td itself is measured before tau is known.
+     - medium
+     - Already handled. Table decks stop 1.5 ns plus 25 ns/pF of load after the clock ramp, and the td run has a fixed 3 ns window with the same level check.
+     - the sign-off's arcs check on both libraries
+   * - 4
+     - A fit up to Tw / 10 includes the bend of the curve, so tau reads low and Tw high, and the checks, drawn from the same range, share the error.
+     - low
+     - Still open. Refitting the grids of the committed run (build/fits) on the even points up to Tw / 100 moves Tw by -4 % (dfxtp_1 rise), -20 % (dfxtp_1 fall), -12 % (dfrbp_1 rise) and -1 % (dfrbp_1 fall), and tau by at most +3 %. The fit range is the plan's and is kept until the sweep method gives a second estimate.
+     - named in the closing note of this work
+   * - 5
+     - The tight maximum step was given both as 1 ps and as 0.99873 ps.
+     - low
+     - Already handled. The code has one setting for each tolerance set, and the convergence run uses it.
+     - the convergence check of asyncsettle check
+   * - 6
+     - "Misses 5 % or 2 ps" can be read as either bound.
+     - low
+     - Already handled. A miss exceeds the larger of 5 % and 2 ps, as in the sign-off's arcs check.
+     - tests/test_nldm.py, cell centre just inside and past each bound

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from asyncsettle import cells, characterise, decks, direct, interpolation, limits, liberty, nldm, runner
+from asyncsettle import cells, characterise, checks, decks, direct, interpolation, limits, liberty, nldm, runner
 from asyncsettle.decks import Setting, number
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -133,3 +133,16 @@ def test_written_libraries_carry_the_mark_and_fit_the_size():
         first = path.read_text().splitlines()[0]
         assert "generated" in first.lower() and "asyncsettle" in first, path
         assert path.stat().st_size <= TABLE["liberty"]["max_file_kb"] * 1024, path
+
+
+@pytest.mark.parametrize("library", ["sky130hd/sky130_fd_sc_hd__dfxtp_1__tt.lib", "sg13g2/sg13g2_dfrbp_1__typ.lib"])
+def test_balance_point_to_a_tenth_of_a_femtosecond(library):
+    print(f"simulation: {library} captures at s0 + 0.1 fs and not at s0 - 0.1 fs, on both edges")
+    path = characterise.LIBRARY / library
+    name, point, edges = checks.read_model(path)
+    cell, netlist = checks._cell_and_netlist(name)
+    corner = cell.kit.corner(liberty.read(path)["library"].rsplit("__", 1)[-1])
+    for edge, model in edges.items():
+        above, below = checks.playback(cell, corner, point, model, edge, [1e-16, -1e-16], netlist)
+        print(f"  {edge}: captured {above[0]} at +0.1 fs, {below[0]} at -0.1 fs")
+        assert above[0] and not below[0]
