@@ -21,6 +21,11 @@ def template(name):
     return _Template((TEMPLATES / name).read_text())
 
 
+def control(name, **values):
+    """A control-section template filled in, without its title comment."""
+    return template(name).substitute(**values).split("\n", 1)[1]
+
+
 def number(value):
     return repr(float(value))
 

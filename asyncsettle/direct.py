@@ -165,10 +165,10 @@ def _run_block(cell, corner, setting, edge):
 def balance_control(cell, corner, setting, edge, fine_steps=decks.FINE_STEPS):
     levels = data_levels(corner, edge)
     low, high = BRACKET
-    text = decks.template("balance.control").substitute(
-        v0=levels["v0"], v1=levels["v1"], low=number(low), high=number(high), run=_run_block(cell, corner, setting, edge),
-        coarse_steps=COARSE_STEPS, fine_count=2 ** fine_steps, fine_steps=fine_steps)
-    return text.split("\n", 1)[1]
+    return decks.control(
+        "balance.control", v0=levels["v0"], v1=levels["v1"], low=number(low), high=number(high),
+        run=_run_block(cell, corner, setting, edge), coarse_steps=COARSE_STEPS, fine_count=2 ** fine_steps,
+        fine_steps=fine_steps)
 
 
 def balance(cell, corner, edge, window, slews=None, tolerance=decks.PRODUCTION):

@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from . import decks, interpolation, limits, runner
+from . import decks, interpolation, liberty, limits, runner
 from .decks import Setting, node, number
 from .direct import NORMAL_OFFSET, captured, data_levels, run_points
 
@@ -43,8 +43,9 @@ def shipped_index(cell, pin, related):
         index = re.search(r'cell_(?:rise|fall)\s*\([^)]*\)\s*\{\s*index_1\s*\(\s*"([^"]*)"\s*\)\s*;'
                           r'\s*index_2\s*\(\s*"([^"]*)"', body_of_timing)
         if related_found and related_found[1] == related and index:
-            slews = [float(value) * 1e-9 for value in index[1].split(",")]
-            loads = [float(value) * 1e-12 for value in index[2].split(",")]
+            header = liberty.read_header(cell.kit)
+            slews = [float(value) * header["time_unit"] for value in index[1].split(",")]
+            loads = [float(value) * header["cap_unit"] for value in index[2].split(",")]
             return slews, loads
     raise TableError(f"{cell.name} in {path} has no {related} to {pin} delay table")
 
@@ -221,12 +222,11 @@ def constraint_control(cell, corner, setting, kind, edge):
         fixed["hold"] = "1"
     else:
         fixed["sc"] = number(ahead)
-    text = decks.template("constraint.control").substitute(
-        assign="\n".join(f"alterparam {key} = {value}" for key, value in fixed.items()),
+    return decks.control(
+        "constraint.control", assign="\n".join(f"alterparam {key} = {value}" for key, value in fixed.items()),
         edge_time=number(setting.times()[2]), moved=moved, normal_offset=number(ahead if kind == "setup" else NORMAL_OFFSET),
         tran=tran, pin=pin, level_time=number(stop - 1e-13), vmid=vmid, push_out=1 + PUSH_OUT, low=number(low),
         high=number(high), run=run, steps=CONSTRAINT_STEPS)
-    return text.split("\n", 1)[1]
 
 
 def constraint(cell, corner, kind, edge, clock_slew, data_slew, tolerance=decks.PRODUCTION):
