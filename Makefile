@@ -3,6 +3,7 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := sky130_fd_sc_hd__dfxtp_1 sg13g2_dfrbp_1
+NETLISTS := $(CELLS:%=build/extracted/%.spice)
 
 .PHONY: all characterise check test clean
 
@@ -14,16 +15,23 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install -q -e ".[test]"
 	touch $@
 
-# Characterise into build/lib, check, and publish what passes into lib/
-characterise: $(VENV)/installed
-	$(PYTHON) -m asyncsettle characterise $(CELLS) --out build/lib
-	$(PYTHON) -m asyncsettle check build/lib/*/*.lib --publish lib
+# Extract the layout netlists with the sign-off's own flow
+build/extracted/sky130_%.spice:
+	signoff extract signoff/sky130hd.toml sky130_$*
 
-check: $(VENV)/installed
+build/extracted/sg13g2_%.spice:
+	signoff extract signoff/sg13g2.toml sg13g2_$*
+
+# Characterise into build/lib, check, and publish what passes into lib/
+characterise: $(VENV)/installed $(NETLISTS)
+	$(PYTHON) -m asyncsettle characterise $(CELLS) --out build/lib
+	$(PYTHON) -m asyncsettle check build/lib/*/*.lib --publish lib --report reports/metastability.csv
+
+check: $(VENV)/installed $(NETLISTS)
 	$(PYTHON) -m asyncsettle check lib/*/*.lib
 
-test: $(VENV)/installed
+test: $(VENV)/installed $(NETLISTS)
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf build/runs build/lib build/fits
+	rm -rf build/runs build/lib build/fits build/reports

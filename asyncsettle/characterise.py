@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import __version__, cells, direct, limits, liberty, nldm, runner
+from . import __version__, cells, clear, direct, limits, liberty, nldm, runner
 from .cells import ROOT
 
 LIBRARY = ROOT / "lib"
+BUILT = ROOT / "build" / "lib"
 PG_TYPES = {"vdd": ("primary_power", "nwell"), "0": ("primary_ground", "pwell")}
 
 
@@ -24,9 +25,9 @@ def _edge_job(cell, corner, edge, td):
 
 def metastability(cell, corner):
     """td, s0, tau and Tw of both edges at the measurement point."""
-    print(f"{cell.name}: normal delays", flush=True)
+    runner.progress(f"{cell.name}: normal delays")
     td = direct.normal_delays(cell, corner)
-    print(f"{cell.name}: balance points, log grids and fits", flush=True)
+    runner.progress(f"{cell.name}: balance points, log grids and fits")
     results = runner.parallel(_edge_job, [(cell, corner, edge, td[edge]) for edge in direct.EDGES],
                               f"{cell.name} edges")
     return dict(zip(direct.EDGES, results))
@@ -63,11 +64,11 @@ def _storage(cell):
 
 def tables(cell, corner):
     """Delay, transition and constraint tables and pin capacitances from own runs."""
-    print(f"{cell.name}: clock-to-Q tables", flush=True)
+    runner.progress(f"{cell.name}: clock-to-Q tables")
     delay_tables, index = nldm.timing_tables(cell, corner)
-    print(f"{cell.name}: setup and hold", flush=True)
+    runner.progress(f"{cell.name}: setup and hold")
     constraint_tables = nldm.constraint_tables(cell, corner)
-    print(f"{cell.name}: pin capacitance", flush=True)
+    runner.progress(f"{cell.name}: pin capacitance")
     capacitances = runner.parallel(nldm.pin_capacitance, [(cell, corner, pin) for pin in cell.inputs],
                                    f"{cell.name} pin capacitance")
     arcs = []
@@ -79,6 +80,8 @@ def tables(cell, corner):
         arcs.append({"pin": cell.data, "related_pin": cell.clock,
                      "timing_type": f"{kind}_{'rising' if cell.decision_edge == 'rise' else 'falling'}",
                      "tables": {name: constraint_tables[kind, name] for name in ("rise_constraint", "fall_constraint")}})
+    if clear.has_clear(cell):
+        arcs += clear_arcs(cell, corner)
     pins = {}
     for pin, role in cell.pins.items():
         if role == "output":
@@ -90,10 +93,29 @@ def tables(cell, corner):
     return pins, arcs, index
 
 
+def clear_arcs(cell, corner):
+    """Clear and preset arcs of the outputs, recovery, removal and the clear pulse width."""
+    runner.progress(f"{cell.name}: clear arcs")
+    delay_tables, _ = clear.clear_tables(cell, corner)
+    runner.progress(f"{cell.name}: recovery, removal and pulse width")
+    return clear.arcs(cell, delay_tables, clear.constraint_tables(cell, corner))
+
+
+def attribute_note(cell):
+    """The loads and ramps behind the attributes and tables, for a comment beside the attributes."""
+    clock_slew, data_slew, load = limits.point()
+    outputs = " and ".join(cell.outputs)
+    return (f"Metastability attributes measured with clock and data ramps of {clock_slew * 1e12:g} ps and "
+            f"{data_slew * 1e12:g} ps slew and {load * 1e15:g} fF on each output ({outputs}). "
+            f"Every table loads each output with its index load. metastability_side is unitless, "
+            f"+1 where the late side of the balance point is the capture side.")
+
+
 def model(cell, corner, results, pins, arcs, command):
     return {"cell": cell.name, "kit": cell.kit, "corner": corner.name, "header": liberty.read_header(cell.kit),
             "generator": f"asyncsettle {__version__} ({command})", "area": liberty.area(cell.kit, cell.name),
-            "pg_pins": _pg_pins(cell), **_storage(cell), "pins": pins, "arcs": arcs, "attributes": attributes(results)}
+            "pg_pins": _pg_pins(cell), **_storage(cell), "pins": pins, "arcs": arcs, "attributes": attributes(results),
+            "attribute_note": attribute_note(cell)}
 
 
 def tables_from(path):
@@ -102,16 +124,16 @@ def tables_from(path):
     return found["pins"], found["arcs"]
 
 
-def run(cell_name, corner_name=None, folder=LIBRARY, reuse_tables=None, command="asyncsettle characterise"):
+def run(cell_name, corner_name=None, folder=BUILT, reuse_tables=None, command="asyncsettle characterise"):
     """Characterise one cell and write its Liberty file; returns the path and the edge results."""
     cell = cells.load(cell_name)
     corner = cell.kit.corner(corner_name or next(iter(cell.kit.corners)))
     results = metastability(cell, corner)
     for edge, result in results.items():
-        print(f"{cell.name} {edge}: td {result.td * 1e12:.2f} ps, s0 {result.s0 * 1e12:.4f} ps, "
-              f"tau {result.tau * 1e12:.2f} ps, Tw {result.tw * 1e12:.3f} ps, late side {result.side:+d}", flush=True)
+        runner.progress(f"{cell.name} {edge}: td {result.td * 1e12:.2f} ps, s0 {result.s0 * 1e12:.4f} ps, "
+                        f"tau {result.tau * 1e12:.2f} ps, Tw {result.tw * 1e12:.3f} ps, late side {result.side:+d}")
     if reuse_tables:
-        print(f"{cell.name}: tables and capacitances taken from {reuse_tables}", flush=True)
+        runner.progress(f"{cell.name}: tables and capacitances taken from {reuse_tables}")
         pins, arcs = tables_from(reuse_tables)
     else:
         pins, arcs, _ = tables(cell, corner)
@@ -121,5 +143,5 @@ def run(cell_name, corner_name=None, folder=LIBRARY, reuse_tables=None, command=
     detail = ROOT / "build" / "fits" / f"{cell.name}__{corner.name}.json"
     detail.parent.mkdir(parents=True, exist_ok=True)
     detail.write_text(json.dumps({edge: asdict(result) for edge, result in results.items()}, indent=1))
-    print(f"{cell.name}: wrote {path}", flush=True)
+    runner.progress(f"{cell.name}: wrote {path}")
     return path, results

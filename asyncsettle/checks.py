@@ -5,9 +5,10 @@ import datetime
 import math
 import subprocess
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, decks, direct, limits, liberty, netlists, runner
+from . import cells, decks, direct, kits, limits, liberty, netlists, runner
 from .cells import ROOT
 from .decks import Setting, number
 
@@ -21,12 +22,8 @@ class CheckError(RuntimeError):
 
 # Model as written
 
-def read_model(path):
-    """Cell name and metastability attributes of one written library, per edge."""
-    try:
-        found = liberty.read(path)
-    except liberty.LibertyError as error:
-        raise CheckError(str(error)) from None
+def model_of(found, path):
+    """Measurement point and metastability attributes per edge, from a library as read."""
     attributes = found["attributes"]
     missing = [f"metastability_{key}" for key in POINT_KEYS if f"metastability_{key}" not in attributes]
     missing += [f"metastability_{key}_{edge}" for edge in direct.EDGES for key in EDGE_KEYS
@@ -35,7 +32,19 @@ def read_model(path):
         raise CheckError(f"{path} lacks {', '.join(missing)}")
     point = tuple(attributes[f"metastability_{key}"] for key in POINT_KEYS)
     edges = {edge: {key: attributes[f"metastability_{key}_{edge}"] for key in EDGE_KEYS} for edge in direct.EDGES}
-    return found["cell"], point, edges
+    for edge, model in edges.items():
+        if model["side"] not in (1.0, -1.0):
+            raise CheckError(f"{path}: metastability_side_{edge} is {model['side']:g}, not +1 or -1")
+    return point, edges
+
+
+def read_model(path):
+    """Cell name and metastability attributes of one written library, per edge."""
+    try:
+        found = liberty.read(path)
+    except liberty.LibertyError as error:
+        raise CheckError(str(error)) from None
+    return (found["cell"], *model_of(found, path))
 
 
 # Figures
@@ -80,11 +89,10 @@ def refit_window(td, measured):
 # Playback
 
 def _cell_and_netlist(name):
+    """The cell and its extracted netlist, read directly, with signoff extracting it first where it is missing."""
     cell = cells.load(name)
-    path = netlists.extracted_path(cell)
-    if not path.is_file():
-        raise CheckError(f"no extracted netlist {path}; run signoff extract first")
-    return cell, netlists.read_subcircuit(path, cell.name)
+    netlists.ensure([cell])
+    return cell, netlists.read_subcircuit(netlists.extracted_path(cell), cell.name)
 
 
 def playback(cell, corner, point, model, edge, offsets, netlist, tolerance=decks.PRODUCTION):
@@ -154,6 +162,36 @@ def convergence_verdicts(figures, table):
 COLUMNS = ("cell", "corner", "edge", "td_ps", "s0_ps", "tau_ps", "tw_ps", "late_side", "fit_low_s", "fit_high_s",
            "worst_unseen_ratio", "captures_at_s0_plus_1ps", "captures_at_s0_minus_1ps", "tw_refit_ps",
            "tw_difference_ps", "tau_hand_ps", "tau_hand_difference_pct", "s0_tight_ps", "tau_tight_ps", "verdict")
+EDGE_ORDER = {edge: at for at, edge in enumerate(direct.EDGES)}
+
+
+@dataclass
+class Library:
+    """One library given to the check, and what became of it."""
+    path: Path
+    name: str
+    corner_name: str
+    kit: str
+    cell: object = None
+    corner: object = None
+    point: tuple = ()
+    edges: dict = field(default_factory=dict)
+    netlist: tuple = ()
+    problem: str = ""
+    misses: list = field(default_factory=list)
+    rows: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return bool(self.rows) and not self.problem and not self.misses
+
+    @property
+    def reason(self):
+        """Why the library cannot be checked, naming it."""
+        return self.problem if str(self.path) in self.problem else f"{self.path}: {self.problem}"
+
+    def order(self, edge=""):
+        return self.kit, self.name, self.corner_name, EDGE_ORDER.get(edge, -1), str(self.path)
 
 
 def run_name(command):
@@ -164,62 +202,140 @@ def run_name(command):
     return f"# made by '{command}' on {datetime.date.today().isoformat()} at commit {commit or 'none'}"
 
 
+def guess(path):
+    """Cell, corner and short kit name from the file name and folder of a library that cannot be read."""
+    name, _, corner = path.stem.rpartition("__")
+    if not name:
+        name, corner = corner, ""
+    try:
+        return name, corner, cells.load(name).short_kit
+    except (cells.CellError, kits.KitError):
+        return name, corner, path.parent.name if path.parent.name in kits.SHORT_NAMES.values() else ""
+
+
+def read_library(path):
+    """The library with its cell, corner and model, or with the reason it cannot be checked."""
+    runner.progress(f"check: {path}")
+    library = Library(path, *guess(path))
+    try:
+        found = liberty.read(path)
+        library.name = found["cell"]
+        library.corner_name = found["library"].rsplit("__", 1)[-1]
+        library.point, library.edges = model_of(found, path)
+        library.cell = cells.load(library.name)
+        library.kit = library.cell.short_kit
+        library.corner = library.cell.kit.corner(library.corner_name)
+    except (CheckError, cells.CellError, kits.KitError, liberty.LibertyError) as error:
+        library.problem = str(error)
+    return library
+
+
+def row(library, edge, model, figures, verdict):
+    found = {"cell": library.name, "corner": library.corner_name, "edge": edge, "verdict": verdict}
+    if model:
+        found |= {"td_ps": model["td"] * 1e12, "s0_ps": model["balance"] * 1e12, "tau_ps": model["tau"] * 1e12,
+                  "tw_ps": model["tw"] * 1e12, "late_side": int(model["side"]), "fit_low_s": model["fit_low"],
+                  "fit_high_s": model["fit_high"]}
+    if figures:
+        found |= {"worst_unseen_ratio": figures["unseen_ratio"], "captures_at_s0_plus_1ps": int(figures["captures_above"]),
+                  "captures_at_s0_minus_1ps": int(figures["captures_below"]), "tw_refit_ps": figures["tw_refit"] * 1e12,
+                  "tw_difference_ps": figures["tw_difference"] * 1e12, "tau_hand_ps": figures["tau_hand"] * 1e12,
+                  "tau_hand_difference_pct": figures["tau_hand_pct"],
+                  "s0_tight_ps": figures.get("s0_tight", math.nan) * 1e12,
+                  "tau_tight_ps": figures.get("tau_tight", math.nan) * 1e12}
+    return library.order(edge), found
+
+
+def judge_edge(library, edge, model, table, target):
+    """Play one edge back, with the tight-tolerance rerun on the convergence target, and record its row."""
+    cell, corner = library.cell, library.corner
+    try:
+        figures, verdict = check_edge(cell, corner, library.point, model, edge, library.netlist, table)
+        if (cell.name, edge) == target:
+            runner.progress(f"check: {cell.name} {edge} at tight tolerances")
+            extra, extra_verdict = convergence(cell, corner, model, edge, table)
+            figures |= extra
+            verdict |= extra_verdict
+    except (CheckError, runner.SimulationError, direct.MethodError) as error:
+        runner.progress(f"check: FAIL {cell.name} {edge}: {error}")
+        library.misses.append(f"{edge} could not be checked: {error}")
+        library.rows.append(row(library, edge, model, {}, f"cannot check: {error}"))
+        return
+    missed = [name for name, ok in verdict.items() if not ok]
+    for name, ok in verdict.items():
+        runner.progress(f"check: {cell.name} {edge} {name}: {'pass' if ok else 'FAIL'}")
+    if missed:
+        library.misses.append(f"{edge} missed {', '.join(missed)} ({describe(figures)})")
+    library.rows.append(row(library, edge, model, figures, "miss: " + ", ".join(missed) if missed else "pass"))
+
+
 def main(paths, convergence_target, report, command=None, publish=None):
-    table = limits.load()
-    rows, failed = [], []
-    judged = {}
-    target_cell, _, target_edge = convergence_target.partition(":")
-    for path in paths:
-        print(f"check: {path}", flush=True)
-        try:
-            library = liberty.read(path)
-            cell, netlist = _cell_and_netlist(library["cell"])
-            _, point, edges = read_model(path)
-        except (CheckError, cells.CellError, liberty.LibertyError, netlists.NetlistError) as error:
-            print(f"check: FAIL {path}: {error}", flush=True)
-            failed.append(f"{path}: {error}")
-            continue
-        corner = cell.kit.corner(library["library"].rsplit("__", 1)[-1])
-        judged[Path(path)] = (cell, corner, [])
-        for edge, model in edges.items():
+    """Judge every library, write a report row for each edge, publish those that pass, and return the exit status.
+
+    The status is 0 when every library passes, 2 when a tool or the kit is missing, and 1 for any other miss.
+    """
+    target = tuple((convergence_target or "").partition(":")[::2])
+    libraries = [read_library(Path(path)) for path in paths]
+    unusable = []
+
+    # Check for what stops every playback, ngspice first
+    blocked = ""
+    try:
+        runner.simulator()
+        table = limits.load()
+    except runner.NgspiceMissing as error:
+        blocked = str(error)
+        unusable.append(blocked)
+    except limits.LimitsError as error:
+        blocked = str(error)
+
+    # Check the kit and netlist of each library, then play back its edges
+    for library in libraries:
+        if not library.problem and not blocked:
             try:
-                figures, verdict = check_edge(cell, corner, point, model, edge, netlist, table)
-                if cell.name == target_cell and edge == target_edge:
-                    print(f"check: {cell.name} {edge} at tight tolerances", flush=True)
-                    extra, extra_verdict = convergence(cell, corner, model, edge, table)
-                    figures |= extra
-                    verdict |= extra_verdict
-            except (CheckError, runner.SimulationError, direct.MethodError) as error:
-                print(f"check: FAIL {cell.name} {edge}: {error}", flush=True)
-                failed.append(f"{cell.name} {edge}: {error}")
-                judged[Path(path)][2].append(f"{edge} could not be checked")
-                continue
-            missed = [name for name, ok in verdict.items() if not ok]
-            for name, ok in verdict.items():
-                print(f"check: {cell.name} {edge} {name}: {'pass' if ok else 'FAIL'}", flush=True)
-            if missed:
-                failed.append(f"{cell.name} {edge}: {', '.join(missed)}")
-                judged[Path(path)][2].append(f"{edge} missed {', '.join(missed)} ({describe(figures)})")
-            rows.append({
-                "cell": cell.name, "corner": corner.name, "edge": edge, "td_ps": model["td"] * 1e12,
-                "s0_ps": model["balance"] * 1e12, "tau_ps": model["tau"] * 1e12, "tw_ps": model["tw"] * 1e12,
-                "late_side": int(model["side"]), "fit_low_s": model["fit_low"], "fit_high_s": model["fit_high"],
-                "worst_unseen_ratio": figures["unseen_ratio"], "captures_at_s0_plus_1ps": int(figures["captures_above"]),
-                "captures_at_s0_minus_1ps": int(figures["captures_below"]), "tw_refit_ps": figures["tw_refit"] * 1e12,
-                "tw_difference_ps": figures["tw_difference"] * 1e12, "tau_hand_ps": figures["tau_hand"] * 1e12,
-                "tau_hand_difference_pct": figures["tau_hand_pct"],
-                "s0_tight_ps": figures.get("s0_tight", math.nan) * 1e12, "tau_tight_ps": figures.get("tau_tight", math.nan) * 1e12,
-                "verdict": "pass" if not missed else "miss: " + ", ".join(missed)})
+                library.cell.kit.check()
+                library.netlist = _cell_and_netlist(library.name)[1]
+            except (kits.KitError, netlists.SignoffMissing) as error:
+                library.problem = str(error)
+                unusable.append(library.problem)
+            except netlists.NetlistError as error:
+                library.problem = str(error)
+        library.problem = library.problem or blocked
+        if library.problem:
+            runner.progress(f"check: FAIL {library.reason}")
+            continue
+        for edge, model in library.edges.items():
+            judge_edge(library, edge, model, table, target)
+
+    # Give a library that cannot be checked a row for each edge, or one row where its edges are unknown
+    rows = []
+    for library in libraries:
+        if library.problem:
+            verdict = f"cannot check: {library.reason}"
+            library.rows = [row(library, edge, model, {}, verdict) for edge, model in library.edges.items()]
+            library.rows = library.rows or [row(library, "", {}, {}, verdict)]
+        rows += library.rows
+    if not libraries:
+        rows.append(((), {"verdict": "cannot check: no library was given"}))
+
     if report:
-        write_report(report, rows, command or "asyncsettle check " + " ".join(map(str, paths)))
+        write_report(report, [found for _, found in sorted(rows, key=lambda pair: pair[0])],
+                     command or "asyncsettle check " + " ".join(map(str, paths)))
     if publish:
-        publish_libraries(judged, Path(publish))
-    if not rows and not failed:
-        failed.append("no library was checked")
+        publish_libraries(libraries, Path(publish))
+
+    # Summarise
+    failed = [library.reason for library in libraries if library.problem]
+    failed += [f"{library.name} {miss}" for library in libraries for miss in library.misses]
+    if not libraries:
+        failed.append("no library was given")
     for line in failed:
-        print(f"check: MISS {line}", flush=True)
-    print(f"check: {'FAIL' if failed else 'PASS'} ({len(rows)} edges judged, {len(failed)} misses)", flush=True)
-    return 1 if failed else 0
+        runner.progress(f"check: MISS {line}")
+    judged = sum(1 for library in libraries for _, found in library.rows if not found["verdict"].startswith("cannot"))
+    runner.progress(f"check: {'FAIL' if failed else 'PASS'} ({judged} edges judged, {len(failed)} misses)")
+    for reason in dict.fromkeys(unusable):
+        print(f"asyncsettle: {reason}", file=sys.stderr, flush=True)
+    return 2 if unusable else 1 if failed else 0
 
 
 def describe(figures):
@@ -227,18 +343,27 @@ def describe(figures):
             f"tau {figures['tau_hand_pct']:.3g} % from the hand calculation")
 
 
-def publish_libraries(judged, folder):
-    """Copy each library whose edges all passed into folder, and take out those that missed."""
-    for path, (cell, corner, misses) in judged.items():
-        target = folder / cell.short_kit / path.name
-        if misses:
-            target.unlink(missing_ok=True)
-            print(f"check: {cell.name} left out of {folder}; list it in signoff/pending as "
-                  f"{cell.short_kit}:liberty:{cell.name}/{corner.name}/present  {'; '.join(misses)}", flush=True)
-        elif path.resolve() != target.resolve():
-            target.parent.mkdir(parents=True, exist_ok=True)
-            target.write_bytes(path.read_bytes())
-            print(f"check: published {target}", flush=True)
+def publish_libraries(libraries, folder):
+    """Copy each library that passed into folder. A miss leaves folder as it is and prints how to record it."""
+    for library in sorted(libraries, key=lambda entry: entry.order()):
+        target = folder / library.kit / library.path.name
+        if library.passed:
+            if library.path.resolve() != target.resolve():
+                target.parent.mkdir(parents=True, exist_ok=True)
+                target.write_bytes(library.path.read_bytes())
+                runner.progress(f"check: published {target}")
+            continue
+
+        # Print the pending row, and the removal to commit where folder holds an older copy
+        reason = "; ".join(([f"cannot be checked: {library.reason}"] if library.problem else []) + library.misses)
+        if library.kit and library.corner_name:
+            runner.progress(f"check: {library.name} is not published in {folder}; add this row to signoff/pending")
+            print(f"{library.kit}:liberty:{library.name}/{library.corner_name}/present   {reason}", flush=True)
+        else:
+            runner.progress(f"check: {library.path} is not published in {folder}; {reason}")
+        if target.is_file():
+            runner.progress(f"check: {target} is left in place; take it out in its own commit with")
+            print(f"git rm {target}", flush=True)
 
 
 def write_report(path, rows, command):
@@ -248,5 +373,5 @@ def write_report(path, rows, command):
         handle.write(run_name(command) + "\n")
         writer = csv.DictWriter(handle, fieldnames=COLUMNS)
         writer.writeheader()
-        for row in rows:
-            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+        for found in rows:
+            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in found.items()})

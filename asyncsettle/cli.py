@@ -1,49 +1,160 @@
 """Command line"""
 
 import argparse
+import os
+import signal
 import sys
+import threading
+from pathlib import Path
 
-from . import cells, characterise, kits, netlists, runner
+from . import __version__, cells, characterise, checks, direct, kits, liberty, limits, netlists, nldm, runner
 from .cells import ROOT
+
+OUT = ROOT / "build" / "lib"
+REPORT = ROOT / "build" / "reports" / "metastability.csv"
+CONVERGENCE = "sky130_fd_sc_hd__dfxtp_1:rise"
+
+
+class UsageError(ValueError):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    """argparse with its errors on one line, like every other error of the tool."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message} (see {self.prog} --help)\n")
+
+
+# Bad inputs and missing tools end with status 2, failures of the method with status 1
+BAD_INPUT = (UsageError, cells.CellError, kits.KitError, netlists.NetlistError, runner.NgspiceMissing,
+             runner.SettingError)
+FAILURE = (direct.MethodError, nldm.TableError, liberty.LibertyError, limits.LimitsError, checks.CheckError,
+           runner.SimulationError)
+
+
+def _command(name):
+    return f"asyncsettle {name} " + " ".join(sys.argv[2:])
+
+
+def _fresh(arguments):
+    if arguments.fresh:
+        os.environ[runner.FRESH] = "1"
 
 
 def _characterise(arguments):
-    command = "asyncsettle characterise " + " ".join(sys.argv[2:])
-    for name in arguments.cells:
+    # Check every input before anything runs, tools last and ngspice ahead of signoff
+    chosen = []
+    for name in dict.fromkeys(arguments.cells):
         cell = cells.load(name)
-        corner = cell.kit.corner(arguments.corner) if arguments.corner else None
-        reuse = None
-        if name in (arguments.attributes_only or []):
-            reuse = characterise.library_path(cell, corner or cell.kit.corner(next(iter(cell.kit.corners))))
-        characterise.run(name, arguments.corner, arguments.out, reuse, command)
+        chosen.append((cell, cell.kit.corner(arguments.corner or next(iter(cell.kit.corners)))))
+    reuse = {}
+    if arguments.attributes_only:
+        for cell, corner in chosen:
+            reuse[cell.name] = characterise.library_path(cell, corner)
+            if not reuse[cell.name].is_file():
+                raise UsageError(f"--attributes-only takes the tables of {cell.name} from {reuse[cell.name]}, "
+                                 f"which does not exist")
+    for kit in {cell.kit.name: cell.kit for cell, _ in chosen}.values():
+        kit.check()
+    runner.workers()
+    runner.simulator()
+    netlists.ensure([cell for cell, _ in chosen])
+
+    _fresh(arguments)
+    for cell, corner in chosen:
+        characterise.run(cell.name, corner.name, arguments.out, reuse.get(cell.name), _command("characterise"))
+    return 0
 
 
 def _check(arguments):
-    from . import checks
-    command = "asyncsettle check " + " ".join(sys.argv[2:])
-    sys.exit(checks.main(arguments.libraries, arguments.convergence, arguments.report, command, arguments.publish))
+    target = None
+    if arguments.convergence != "none":
+        name, _, edge = arguments.convergence.partition(":")
+        cells.load(name)
+        if edge not in direct.EDGES:
+            raise UsageError(f"--convergence {arguments.convergence!r} names no edge; give CELL:rise or CELL:fall")
+        target = f"{name}:{edge}"
+    runner.workers()
+
+    _fresh(arguments)
+    return checks.main(arguments.libraries, target, arguments.report, _command("check"), arguments.publish)
+
+
+def _cells(arguments):
+    found = [cells.load(name) for name in cells.names()]
+    width = max((len(cell.name) for cell in found), default=0)
+    kit_width = max((len(cell.kit.name) for cell in found), default=0)
+    for cell in found:
+        print(f"{cell.name:{width}}  {cell.kit.name:{kit_width}}  {', '.join(cell.kit.corners)}")
+    return 0
+
+
+def parser():
+    top = Parser(prog="asyncsettle", description="Metastability and timing characterisation of open-kit "
+                                                 "flip-flops with ngspice, written into Liberty.")
+    top.add_argument("--version", action="version", version=f"asyncsettle {__version__}")
+    commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    run = commands.add_parser("characterise", help="characterise cells and write their Liberty files",
+                              description="Characterise cells with ngspice and write one Liberty file per cell.")
+    run.add_argument("cells", nargs="+", metavar="CELL", help="cell to characterise, as listed by 'asyncsettle cells'")
+    run.add_argument("--corner", help="corner of every named cell (default: the kit's first corner, "
+                                      "tt on sky130hd and typ on ihp-sg13g2)")
+    run.add_argument("--out", type=Path, default=OUT, metavar="DIR",
+                     help="folder of the written libraries, as DIR/KIT/CELL__CORNER.lib (default: build/lib)")
+    run.add_argument("--attributes-only", action="store_true",
+                     help="rerun only the direct method, and take the tables and capacitances of every named cell "
+                          "from its library in lib/ (default: off, a complete characterisation)")
+    run.add_argument("--fresh", action="store_true",
+                     help="ignore cached logs and rerun every simulation, overwriting the cache (default: off)")
+    run.set_defaults(handler=_characterise)
+
+    check = commands.add_parser("check", help="play written libraries back in ngspice and write the report",
+                                description="Play the metastability model of written libraries back in ngspice.")
+    check.add_argument("libraries", nargs="+", metavar="LIB", help="written Liberty file to check")
+    check.add_argument("--convergence", default=CONVERGENCE, metavar="CELL:EDGE",
+                       help=f"cell and data edge rerun at tight tolerances, or none (default: {CONVERGENCE})")
+    check.add_argument("--report", type=Path, default=REPORT, metavar="CSV",
+                       help="report of the checks, one row per edge (default: build/reports/metastability.csv)")
+    check.add_argument("--publish", type=Path, metavar="DIR",
+                       help="copy the libraries that pass into DIR/KIT; a library that misses leaves DIR as it is "
+                            "(default: none, nothing is copied)")
+    check.add_argument("--fresh", action="store_true",
+                       help="ignore cached logs and rerun every simulation, overwriting the cache (default: off)")
+    check.set_defaults(handler=_check)
+
+    listing = commands.add_parser("cells", help="list the described cells with their kit and corners",
+                                  description="List the described cells, one a line, with kit and corners.")
+    listing.set_defaults(handler=_cells)
+    return top
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="asyncsettle", description="metastability and timing characterisation")
-    commands = parser.add_subparsers(dest="command", required=True)
-    run = commands.add_parser("characterise", help="characterise cells and write their Liberty files")
-    run.add_argument("cells", nargs="+")
-    run.add_argument("--corner")
-    run.add_argument("--out", default=str(characterise.LIBRARY))
-    run.add_argument("--attributes-only", nargs="*", metavar="CELL",
-                     help="rebuild only the metastability attributes of these cells, taking tables from lib/")
-    run.set_defaults(handler=_characterise)
-    check = commands.add_parser("check", help="play back written libraries in ngspice")
-    check.add_argument("libraries", nargs="+")
-    check.add_argument("--convergence", default="sky130_fd_sc_hd__dfxtp_1:rise",
-                       help="CELL:EDGE rerun at tight tolerances")
-    check.add_argument("--report", default=str(ROOT / "reports" / "metastability.csv"))
-    check.add_argument("--publish", help="copy the libraries that pass into this folder, and take out those that miss")
-    check.set_defaults(handler=_check)
-    arguments = parser.parse_args(argv)
+    arguments = parser().parse_args(argv)
+
+    # Turn SIGTERM into an exception, so that the worker pool and ngspice runs are stopped on the way out
+    handled = threading.current_thread() is threading.main_thread()
+    if handled:
+        previous = signal.signal(signal.SIGTERM, runner.stop)
+    fresh = os.environ.get(runner.FRESH)
     try:
-        arguments.handler(arguments)
-    except (cells.CellError, kits.KitError, netlists.NetlistError, runner.SimulationError) as error:
+        status = arguments.handler(arguments)
+    except KeyboardInterrupt:
+        print("asyncsettle: stopped by SIGINT", file=sys.stderr)
+        status = 128 + signal.SIGINT
+    except runner.Stopped:
+        print("asyncsettle: stopped by SIGTERM", file=sys.stderr)
+        status = 128 + signal.SIGTERM
+    except BAD_INPUT as error:
         print(f"asyncsettle: {error}", file=sys.stderr)
-        sys.exit(2)
+        status = 2
+    except FAILURE as error:
+        print(f"asyncsettle: {error}", file=sys.stderr)
+        status = 1
+    finally:
+        if handled:
+            signal.signal(signal.SIGTERM, previous)
+        if fresh is None:
+            os.environ.pop(runner.FRESH, None)
+    sys.exit(status)

@@ -270,6 +270,6 @@ def characterise_edge(cell, corner, edge, td, tau_guess, tolerance=decks.PRODUCT
             return EdgeResult(edge=edge, td=td, s0=found.s0, tau=tau, tw=tw, side=side,
                               fit_low=fitted[0][0], fit_high=fitted[-1][0], worst_residual=residual,
                               grid=rows, balance=asdict(found) | {"width": found.width}, window=window)
-        print(f"  {cell.name} {edge}: window {window * 1e12:.0f} ps is short of td + {WINDOW_TAUS} tau, so it is lengthened")
+        runner.progress(f"{cell.name} {edge}: window {window * 1e12:.0f} ps is short of td + {WINDOW_TAUS} tau, so it is lengthened")
         tau_estimate = 1.1 * tau
     raise MethodError(f"{cell.name} {edge}: the window stayed short of td + {WINDOW_TAUS} tau after {WINDOW_RETRIES} retries")

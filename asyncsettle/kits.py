@@ -35,6 +35,13 @@ class Kit:
             raise KitError(f"kit {self.name} has no corner {name!r} (it has {', '.join(self.corners)})")
         return self.corners[name]
 
+    def check(self):
+        """Raise KitError unless PDK_ROOT holds this kit's folder."""
+        root = Path(pdk_root())
+        if not (root / self.folder).is_dir():
+            raise KitError(f"PDK_ROOT {root} has no folder {self.folder} for kit {self.name}; "
+                           f"set PDK_ROOT to the folder that holds the installed kits")
+
     def path(self, text):
         return Path(text.replace("$PDK_ROOT", pdk_root()))
 

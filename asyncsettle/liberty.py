@@ -42,6 +42,12 @@ ARC_TEXTS = ("related_pin", "timing_type", "timing_sense", "when")
 STORAGE_TEXTS = ("clocked_on", "next_state", "enable", "data_in", "clear", "preset",
                  "clear_preset_var1", "clear_preset_var2")
 
+# Units of the cell-level user attributes, by name less the metastability_ prefix and the edge
+ATTRIBUTE_UNITS = {
+    "tau": "time", "tw": "time", "balance": "time", "td": "time", "window": "time", "fit_low": "time",
+    "fit_high": "time", "clock_slew": "time", "data_slew": "time", "load": "capacitance", "side": "unitless",
+}
+
 PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
@@ -223,8 +229,13 @@ def write(model, path):
     # Write the cell
     lines.append(f"  cell ({cell}) {{")
     lines.append(f"    area : {_format(model['area'])};")
+    note = model.get("attribute_note")
+    if note:
+        if "*/" in note:
+            raise LibertyError(f"attribute note {note!r} cannot go in a Liberty comment")
+        lines.append(f"    /* {note} */")
     for name, value in attributes.items():
-        scale = cap_unit if name.endswith("_load") else time_unit
+        scale = attribute_scale(name, time_unit, cap_unit)
         lines.append(f"    {name} : {_format(_from_si(_finite(value, name), scale))};")
     for pin, kind in model.get("pg_pins", {}).items():
         lines.append(f"    pg_pin ({pin}) {{")
@@ -337,6 +348,18 @@ def _table(kind, table, time_unit, cap_unit):
     return lines
 
 
+def attribute_unit(name):
+    """The declared unit of a user attribute: time, capacitance or unitless."""
+    stem = re.sub(r"_(rise|fall)$", "", re.sub(r"^metastability_", "", name))
+    if stem not in ATTRIBUTE_UNITS:
+        raise LibertyError(f"no unit is declared for attribute {name}")
+    return ATTRIBUTE_UNITS[stem]
+
+
+def attribute_scale(name, time_unit, cap_unit):
+    return {"time": time_unit, "capacitance": cap_unit, "unitless": 1.0}[attribute_unit(name)]
+
+
 def _family(kind):
     if kind in DELAY_TABLES:
         return "delay"
@@ -435,7 +458,7 @@ def _interpret(library, path):
     for name in defined:
         value = cell.get_attribute(name)
         if value is not None:
-            scale = cap_unit if name.endswith("_load") else time_unit
+            scale = attribute_scale(name, time_unit, cap_unit)
             attributes[name] = _to_si(_number(value, name, path), scale)
 
     result = {

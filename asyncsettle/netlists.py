@@ -1,12 +1,17 @@
 """Netlist preparation"""
 
 import re
+import shutil
 import subprocess
 
 from .cells import ROOT
 
 
 class NetlistError(RuntimeError):
+    pass
+
+
+class SignoffMissing(NetlistError):
     pass
 
 
@@ -20,6 +25,8 @@ def extracted_path(cell):
 
 def extract(cell):
     """Run the sign-off's extraction of one cell into build/extracted."""
+    if not shutil.which("signoff"):
+        raise SignoffMissing(f"signoff is not on PATH, and it must extract {cell.name} into {EXTRACTED}")
     done = subprocess.run(["signoff", "extract", CONFIGS[cell.kit.name], cell.name], cwd=ROOT,
                           capture_output=True, text=True)
     if done.returncode != 0 or not extracted_path(cell).is_file():
@@ -37,6 +44,18 @@ def read_subcircuit(path, name):
     return match[0] + "\n", match[1].split()
 
 
+def ensure(chosen):
+    """Extract the missing netlists of the chosen cells, after checking that signoff is there to do it."""
+    missing = [cell for cell in chosen if not extracted_path(cell).is_file()]
+    if missing and not shutil.which("signoff"):
+        names = ", ".join(cell.name for cell in missing)
+        raise SignoffMissing(f"signoff is not on PATH, and it must extract {names} into {EXTRACTED}")
+    for cell in missing:
+        extract(cell)
+
+
+# Keep prepare last in this file, because tests/faults/long_master_latch.patch edits its final line
+# with no trailing context, so the hunk only applies at the end of the file.
 def prepare(cell):
     """The C-extracted netlist of a cell, extracted first where it is missing."""
     if not extracted_path(cell).is_file():

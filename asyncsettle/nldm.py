@@ -63,7 +63,7 @@ def _groups(text, name):
     return found
 
 
-def _edge_measures(cell, stop, corner, edge):
+def edge_measures(cell, stop, corner, edge):
     """Last crossings of 20, 50 and 80 % on every output."""
     lines, names = [], []
     for pin in cell.outputs:
@@ -91,7 +91,7 @@ def timing_point(cell, corner, clock_slew, load, tolerance=decks.PRODUCTION):
     ahead = lead(clock_slew, data_slew)
     setting = Setting(clock_slew, data_slew, load, ahead, decks.ramp(clock_slew) + table_window(load), tolerance)
     tran, stop = decks.transient(setting)
-    measures, names = _edge_measures(cell, stop, corner, None)
+    measures, names = edge_measures(cell, stop, corner, None)
     control = []
     for edge in ("rise", "fall"):
         control += [f"alterparam {key} = {value}" for key, value in
@@ -122,25 +122,27 @@ def _jobs(cell, corner, slews, loads):
     return [(cell, corner, slew, load) for slew in slews for load in loads]
 
 
-def timing_tables(cell, corner, index=None):
+def timing_tables(cell, corner, index=None, point=timing_point, what="tables"):
     """Delay and transition tables on the kit's index, with points added where a cell centre misses."""
     slews, loads = index or shipped_index(cell, cell.outputs[0], cell.clock)
     slews, loads = list(slews), list(loads)
     for round_number in range(REFINE_ROUNDS + 1):
         jobs = _jobs(cell, corner, slews, loads)
-        grid = dict(zip([job[2:] for job in jobs], runner.parallel(timing_point, jobs, f"{cell.name} tables")))
-        tables = _assemble(cell, slews, loads, grid)
+        grid = dict(zip([job[2:] for job in jobs], runner.parallel(point, jobs, f"{cell.name} {what}")))
+        tables = _assemble(slews, loads, grid)
         centres = [(cell, corner, (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
                    for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
-        measured = runner.parallel(timing_point, centres, f"{cell.name} cell centres")
+        measured = runner.parallel(point, centres, f"{cell.name} {what}, cell centres")
         misses = midpoint_misses(tables, centres, measured)
-        print(f"  {cell.name}: {len(misses)} cell centres miss {MIDPOINT_PCT:g} % or {MIDPOINT_PS:g} ps in round {round_number}"
-              + (f", worst {describe_miss(max(misses, key=lambda miss: miss[-1]))}" if misses else ""))
+        runner.progress(f"{cell.name} {what}: {len(misses)} cell centres miss {MIDPOINT_PCT:g} % or {MIDPOINT_PS:g} ps "
+                        f"in round {round_number}"
+                        + (f", worst {describe_miss(max(misses, key=lambda miss: miss[-1]))}" if misses else ""))
         if not misses:
             return tables, {"slews": slews, "loads": loads, "rounds": round_number}
         if round_number == REFINE_ROUNDS:
             worst = max(misses, key=lambda miss: miss[-1])
-            raise TableError(f"{cell.name}: cell centres still miss after {REFINE_ROUNDS} refinements, worst {describe_miss(worst)}")
+            raise TableError(f"{cell.name} {what}: cell centres still miss after {REFINE_ROUNDS} refinements, "
+                             f"worst {describe_miss(worst)}")
         added_slews, added_loads = refinement(slews, loads, misses)
         slews, loads = sorted(set(slews) | added_slews), sorted(set(loads) | added_loads)
 
@@ -167,14 +169,14 @@ def refinement(slews, loads, misses):
     return added_slews, added_loads
 
 
-def _assemble(cell, slews, loads, grid):
+def _assemble(slews, loads, grid):
+    """Tables of every (pin, direction) that the points measured."""
     tables = {}
-    for pin in cell.outputs:
-        for direction in ("rise", "fall"):
-            delay = np.array([[grid[slew, load][pin, direction][0] for load in loads] for slew in slews])
-            slew_table = np.array([[grid[slew, load][pin, direction][1] for load in loads] for slew in slews])
-            tables[pin, f"cell_{direction}"] = {"index_1": list(slews), "index_2": list(loads), "values": delay}
-            tables[pin, f"{direction}_transition"] = {"index_1": list(slews), "index_2": list(loads), "values": slew_table}
+    for pin, direction in next(iter(grid.values())):
+        delay = np.array([[grid[slew, load][pin, direction][0] for load in loads] for slew in slews])
+        slew_table = np.array([[grid[slew, load][pin, direction][1] for load in loads] for slew in slews])
+        tables[pin, f"cell_{direction}"] = {"index_1": list(slews), "index_2": list(loads), "values": delay}
+        tables[pin, f"{direction}_transition"] = {"index_1": list(slews), "index_2": list(loads), "values": slew_table}
     return tables
 
 

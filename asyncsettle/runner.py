@@ -1,27 +1,56 @@
 """ngspice runs and their cache"""
 
 import concurrent.futures
+import ctypes
 import hashlib
 import os
 import re
 import shutil
+import signal
 import sys
+import tempfile
+import time
 from pathlib import Path
 
 from .cells import ROOT
 
 BUILD = ROOT / "build"
 CACHE_VERSION = "1"
+FRESH = "ASYNCSETTLE_FRESH"
+WORKERS = "ASYNCSETTLE_WORKERS"
+STARTED = time.monotonic()
+PR_SET_PDEATHSIG = 1
 
 
 class SimulationError(RuntimeError):
     pass
 
 
+class NgspiceMissing(SimulationError):
+    pass
+
+
+class SettingError(ValueError):
+    pass
+
+
+class Stopped(BaseException):
+    """SIGTERM in the main process or a worker, raised so that every running ngspice is killed on the way out."""
+
+
 _ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"failed!|is not a valid|undefined parameter|unable to open|could not find|"
                     r"too (few|many) parameters|singular matrix|iteration limit|is not available", re.I | re.M)
 _VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def progress(message):
+    """One progress line, led by the seconds since the process started."""
+    print(f"[{int(time.monotonic() - STARTED):6d} s] {message}", flush=True)
+
+
+def stop(number, frame):
+    raise Stopped(number)
 
 
 def key(kit, deck):
@@ -52,41 +81,113 @@ def errors(log):
 
 def simulator():
     """spicelib's ngspice launcher, leaving ngbehavior to each run's .spiceinit as the sign-off's decks do."""
+    if not shutil.which("ngspice"):
+        raise NgspiceMissing("ngspice is not on PATH; install it before running simulations")
     from spicelib.simulators.ngspice_simulator import NGspiceSimulator
-    if not shutil.which("ngspice") or not NGspiceSimulator.is_available():
-        raise SimulationError("ngspice is not on PATH; install it before characterising")
+    if not NGspiceSimulator.is_available():
+        raise NgspiceMissing("ngspice is not on PATH for spicelib; install it before running simulations")
     NGspiceSimulator.set_compatibility_mode("")
     return NGspiceSimulator
+
+
+def fresh():
+    return os.environ.get(FRESH) == "1"
 
 
 def run(kit, deck, name, use_cache=True):
     """Run one deck in its own folder and return its log. A failed run raises, with deck and log kept."""
     digest = key(kit, deck)
     cached = BUILD / "cache" / digest[:2] / f"{digest}.log"
-    if use_cache and cached.is_file():
+    if use_cache and not fresh() and cached.is_file():
         return cached.read_text()
     launcher = simulator()
-    folder = BUILD / "runs" / f"{name}-{digest[:12]}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+
+    # Give every run its own folder, because another process may be running the same deck
+    (BUILD / "runs").mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"{name}-{digest[:12]}-", dir=BUILD / "runs"))
     (folder / ".spiceinit").write_text("\n".join(kit.init_lines()) + "\n")
     (folder / "deck.sp").write_text(deck)
     os.environ.update({name: value for name, value in kit.environment().items() if name in ("PDK", "PDK_ROOT")})
-    code = launcher.run(folder / "deck.sp", cwd=folder, exe_log=True)
+
+    # Run ngspice, dropping the folder of a run that was stopped
+    try:
+        code = launcher.run(folder / "deck.sp", cwd=folder, exe_log=True)
+    except (KeyboardInterrupt, Stopped):
+        shutil.rmtree(folder, ignore_errors=True)
+        raise
+
     log = "\n".join(text.read_text(errors="replace") for text in (folder / "deck.log", folder / "deck.exe.log") if text.is_file())
     found = errors(log)
     if code != 0 or found:
         reason = "; ".join(found[:3]) or f"exit code {code}"
         raise SimulationError(f"ngspice failed on {name}: {reason}; deck and log kept in {folder}")
+
+    # Write the cache entry whole, so that a concurrent reader never sees half a log
     cached.parent.mkdir(parents=True, exist_ok=True)
-    cached.write_text(log)
+    partial = cached.with_name(f"{cached.name}.{os.getpid()}.part")
+    partial.write_text(log)
+    os.replace(partial, cached)
     shutil.rmtree(folder)
     return log
 
 
 def workers():
-    return int(os.environ.get("ASYNCSETTLE_WORKERS", len(os.sched_getaffinity(0))))
+    text = os.environ.get(WORKERS)
+    if text is None:
+        return len(os.sched_getaffinity(0))
+    if not text.strip().isdigit() or int(text) < 1:
+        raise SettingError(f"{WORKERS}={text!r} is not a positive whole number of workers")
+    return int(text)
+
+
+# Pool workers
+
+_busy = False
+
+
+def _stop_worker(number, frame):
+    # An idle worker leaves at once. A busy one unwinds its job first, so that subprocess.run kills its ngspice.
+    if not _busy:
+        os._exit(128 + number)
+    raise Stopped(number)
+
+
+def _start_worker(parent):
+    # Ask Linux for SIGTERM when the main process dies, even by SIGKILL
+    if sys.platform.startswith("linux"):
+        ctypes.CDLL(None).prctl(PR_SET_PDEATHSIG, int(signal.SIGTERM))
+    if os.getppid() != parent:
+        os._exit(1)
+
+    # Leave SIGINT to the main process, which stops the workers itself
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, _stop_worker)
+
+
+def _job(function, arguments):
+    global _busy
+    _busy = True
+    try:
+        return function(*arguments)
+    except Stopped:
+        # Leave here, because the pool would otherwise hand this worker its next job
+        os._exit(128 + signal.SIGTERM)
+    finally:
+        _busy = False
+
+
+def _stop_pool(pool):
+    # Terminate the workers before the shutdown, because a plain shutdown waits for every running job
+    masked = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT, signal.SIGTERM})
+    try:
+        processes = list((pool._processes or {}).values())
+        for process in processes:
+            process.terminate()
+        for process in processes:
+            process.join()
+        pool.shutdown(wait=False, cancel_futures=True)
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, masked)
 
 
 def parallel(function, jobs, what):
@@ -95,9 +196,15 @@ def parallel(function, jobs, what):
     if not jobs:
         return []
     results = [None] * len(jobs)
-    with concurrent.futures.ProcessPoolExecutor(max_workers=min(workers(), len(jobs))) as pool:
-        futures = {pool.submit(function, *job): at for at, job in enumerate(jobs)}
+    pool = concurrent.futures.ProcessPoolExecutor(max_workers=min(workers(), len(jobs)),
+                                                  initializer=_start_worker, initargs=(os.getpid(),))
+    try:
+        futures = {pool.submit(_job, function, job): at for at, job in enumerate(jobs)}
         for count, future in enumerate(concurrent.futures.as_completed(futures), 1):
             results[futures[future]] = future.result()
-            print(f"  {what}: {count} of {len(jobs)} done", file=sys.stderr, flush=True)
+            progress(f"{what}: {count} of {len(jobs)} done")
+    except BaseException:
+        _stop_pool(pool)
+        raise
+    pool.shutdown()
     return results

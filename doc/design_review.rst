@@ -153,3 +153,53 @@ The changes made to the direct method while building it (the two-stage bisection
      - low
      - Already handled. A miss exceeds the larger of 5 % and 2 ps, as in the sign-off's arcs check.
      - tests/test_nldm.py, cell centre just inside and past each bound
+
+Review of the clear pin
+-----------------------
+
+The clear arcs, recovery, removal and pulse width of sg13g2_dfrbp_1 were added to the plan with the benches in the user guide's section on the clear pin. One fresh review saw only the issue that asked for them and the changed plan, by reading, and ran nothing. Its findings were then worked against the built code and the first sign-off run of the new library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - "30 % short" of a negative removal (-116 ps) taken as 0.7 times the value would be a later release, at which the clock edge is still ignored, so a correct table would fail.
+     - medium
+     - Already handled by the sign-off, which moves a negative removal by 30 % of its magnitude towards failure (-270.5 ps was disturbed at -351.6 ps). Near zero (-3.4 ps at CLK 1500 ps, RESET_B 10 ps) a 30 % step is about 1 ps. The sign-off judges one grid point only.
+     - the sign-off's arcs check of signoff/sg13g2.toml
+   * - 2
+     - The recovery entry reproduced at tight tolerances lay on the diagonal of an index with equal axes, so swapped axes would not show.
+     - medium
+     - The test takes CLK 500 ps, RESET_B 10 ps, whose entry differs from its transpose by more than 10 ps.
+     - tests/test_clear.py, recovery entry at tight tolerances
+   * - 3
+     - The triangle pulse of the 500 ps and 1500 ps entries is not simulated by the sign-off, which judges the pulse width at 10 ps.
+     - medium
+     - The pulse source is compared with a hand calculation of its 50 % points and its apex for triangles and trapezoids at 10 ps and 500 ps. Whether the sign-off would build the same triangle at 500 ps is not known, because it has not judged that point.
+     - tests/test_clear.py, pulse width and depth
+   * - 4
+     - A failing trial of a search has no output crossing, and the conventions stop a job on a missing crossing.
+     - medium
+     - Already handled. The benches add crossing marks, so a last-crossing measure always finds one, and a trial is judged from the settled level first.
+     - the marks of templates/clear.sp
+   * - 5
+     - The issue asks for each new table read back with a bilinear check off the grid, which the text did not name.
+     - medium
+     - Each new table of the committed library is looked up off the grid on both axes and compared with the weights of its four corners, the pulse width in its last interval by linear weights. The transition tables hold equal corners along the slew axis in their last interval, so the interval nearest the last with four distinct corners is used there.
+     - tests/test_clear.py, tables off the grid
+   * - 6
+     - Nothing showed that OpenSTA reads the new groups with the intended edges.
+     - medium
+     - OpenSTA times a one-flop design and reports the recovery and removal checks on RESET_B and the paths RESET_B falling to Q falling and Q_N rising, each equal to the written table at 50 ps and 5 fF.
+     - tests/test_clear.py, OpenSTA times the reset path
+   * - 7
+     - The maximum steps of 4.9937 ps and 0.99873 ps and the shared index of both outputs were not explained.
+     - low
+     - Already handled. The steps are the production and tight settings of the user guide, and a point added for either output is added to the index of both.
+     - the user guide's tolerance table

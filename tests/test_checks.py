@@ -1,10 +1,14 @@
 """Own checks: limits, worst picks and bad inputs"""
 
+import csv
 import math
+import shutil
+import subprocess
+import sys
 
 import pytest
 
-from asyncsettle import checks, limits
+from asyncsettle import checks, cli, limits
 
 CASES = checks.ROOT / "tests" / "cases"
 TABLE = limits.load()
@@ -121,7 +125,8 @@ def test_convergence_limits():
 
 @pytest.mark.parametrize("change", [('time_unit : "1ns";', 'time_unit : "1 fortnight";'),
                                     ("library (sky130_fd_sc_hd__dfxtp_1__tt) {", "library sky130_fd_sc_hd__dfxtp_1__tt {"),
-                                    ("metastability_tau_rise : ", "metastability_tau_rise : fast")])
+                                    ("metastability_tau_rise : ", "metastability_tau_rise : fast"),
+                                    ("metastability_side_fall : 1;", "metastability_side_fall : 1000000000;")])
 def test_garbled_written_library_is_refused(change, tmp_path):
     print(f"checks: a written library with {change[1]!r} is refused")
     path = checks.ROOT / "lib" / "sky130hd" / "sky130_fd_sc_hd__dfxtp_1__tt.lib"
@@ -132,3 +137,110 @@ def test_garbled_written_library_is_refused(change, tmp_path):
     with pytest.raises(checks.CheckError):
         checks.read_model(garbled)
     assert checks.main([garbled], "none:rise", tmp_path / "report.csv") == 1
+
+
+# Report and publishing
+
+COMMITTED = {"sky130hd": checks.ROOT / "lib" / "sky130hd" / "sky130_fd_sc_hd__dfxtp_1__tt.lib",
+             "sg13g2": checks.ROOT / "lib" / "sg13g2" / "sg13g2_dfrbp_1__typ.lib"}
+
+
+def garbled_copy(folder, kit="sky130hd"):
+    """A copy of a committed library, in a folder of its kit, that cannot be read."""
+    source = COMMITTED[kit]
+    target = folder / kit / source.name
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(source.read_text().replace('time_unit : "1ns";', 'time_unit : "1 fortnight";', 1))
+    return target
+
+
+def report_rows(path):
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# made by")
+    return list(csv.DictReader(lines[1:]))
+
+
+def git_status():
+    return subprocess.run(["git", "status", "--porcelain", "--untracked-files=all"], cwd=checks.ROOT,
+                          capture_output=True, text=True, check=True).stdout
+
+
+def test_check_with_defaults_leaves_tracked_files(tmp_path):
+    print("checks: asyncsettle check with default arguments writes only under build/")
+    garbled = garbled_copy(tmp_path)
+    report = checks.ROOT / "build" / "reports" / "metastability.csv"
+    kept = report.read_bytes() if report.is_file() else None
+    before = git_status()
+    try:
+        done = subprocess.run([sys.executable, "-m", "asyncsettle", "check", str(garbled)], cwd=checks.ROOT,
+                              capture_output=True, text=True)
+        assert done.returncode == 1, done.stdout + done.stderr
+        assert git_status() == before
+        rows = report_rows(report)
+        assert len(rows) == 1 and "fortnight" in rows[0]["verdict"]
+    finally:
+        if kept is None:
+            report.unlink(missing_ok=True)
+        else:
+            report.write_bytes(kept)
+
+
+def test_failed_check_writes_a_row_for_every_library(tmp_path):
+    print("checks: a check that cannot run writes one row per library, with the reason in the verdict")
+    paths = [garbled_copy(tmp_path), CASES / "absent.lib", CASES / "no_metastability.lib"]
+    report = tmp_path / "report.csv"
+    assert checks.main(paths, None, report) == 1
+    rows = report_rows(report)
+    assert len(rows) == len(paths)
+    verdicts = " | ".join(row["verdict"] for row in rows)
+    assert all(row["verdict"].startswith("cannot check: ") for row in rows)
+    assert "fortnight" in verdicts and "absent.lib" in verdicts and "lacks metastability_" in verdicts
+
+
+def test_no_library_is_not_a_header_only_report(tmp_path):
+    print("checks: a check given no library still writes a row that says so")
+    report = tmp_path / "report.csv"
+    assert checks.main([], None, report) == 1
+    assert [row["verdict"] for row in report_rows(report)] == ["cannot check: no library was given"]
+
+
+def test_rows_sorted_whatever_the_order(tmp_path, monkeypatch):
+    print("checks: report rows come sorted by kit, cell and edge whatever the order of the libraries")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    paths = [COMMITTED["sky130hd"], COMMITTED["sg13g2"]]
+    found = []
+    for order in (paths, paths[::-1]):
+        report = tmp_path / "report.csv"
+        assert checks.main(order, None, report) == 2
+        found.append(report_rows(report))
+    assert found[0] == found[1]
+    assert [(row["cell"], row["edge"]) for row in found[0]] == [
+        ("sg13g2_dfrbp_1", "rise"), ("sg13g2_dfrbp_1", "fall"),
+        ("sky130_fd_sc_hd__dfxtp_1", "rise"), ("sky130_fd_sc_hd__dfxtp_1", "fall")]
+
+
+def test_miss_leaves_the_published_library(tmp_path, capsys):
+    print("checks: a miss with --publish leaves the committed library byte-identical and prints what to do")
+    published = tmp_path / "lib"
+    shutil.copytree(checks.ROOT / "lib", published)
+    target = published / "sky130hd" / COMMITTED["sky130hd"].name
+    garbled = garbled_copy(tmp_path / "built")
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(["check", str(garbled), "--publish", str(published), "--report", str(tmp_path / "report.csv")])
+    assert stopped.value.code == 1
+    assert target.read_bytes() == COMMITTED["sky130hd"].read_bytes()
+    assert sorted(path.name for path in published.rglob("*.lib")) == sorted(path.name for path in COMMITTED.values())
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.startswith("sky130hd:liberty:sky130_fd_sc_hd__dfxtp_1/tt/present   cannot be checked: ")
+               and "fortnight" in line for line in lines)
+    assert f"git rm {target}" in lines
+
+
+def test_pass_is_published(tmp_path):
+    print("checks: a library that passed is copied into its kit's folder")
+    source = tmp_path / "built" / COMMITTED["sg13g2"].name
+    source.parent.mkdir()
+    source.write_bytes(COMMITTED["sg13g2"].read_bytes())
+    passed = checks.Library(source, "sg13g2_dfrbp_1", "typ", "sg13g2", rows=[((), {"verdict": "pass"})])
+    checks.publish_libraries([passed], tmp_path / "lib")
+    assert (tmp_path / "lib" / "sg13g2" / source.name).read_bytes() == source.read_bytes()

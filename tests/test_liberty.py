@@ -211,6 +211,75 @@ def test_twelve_digits_survive(sky130, tmp_path):
     assert abs(clock_to_q["tables"]["cell_rise"]["values"][-1, -1] - OFFSET) < 1e-20
 
 
+# Attribute units
+
+SCALES = {"time": 1e-9, "capacitance": 1e-12, "unitless": 1.0}
+
+
+def written_attributes(path):
+    """Each cell-level metastability attribute as the number written in the file."""
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].startswith("metastability_") and words[1] == ":":
+            found[words[0]] = float(words[2].rstrip(";"))
+    return found
+
+
+@pytest.mark.parametrize("library", ["sky130hd/sky130_fd_sc_hd__dfxtp_1__tt.lib", "sg13g2/sg13g2_dfrbp_1__typ.lib"])
+def test_committed_attributes_keep_their_units(library):
+    print(f"liberty: every attribute of {library} is written in its declared unit")
+    path = ROOT / "lib" / library
+    raw = written_attributes(path)
+    back = liberty.read(path)["attributes"]
+    assert raw and raw.keys() == back.keys()
+    for name, number in raw.items():
+        unit = liberty.attribute_unit(name)
+        assert back[name] == pytest.approx(number * SCALES[unit], rel=1e-12), name
+    for edge in ("rise", "fall"):
+        assert raw[f"metastability_side_{edge}"] in (1.0, -1.0)
+        assert 1e-3 < raw[f"metastability_tau_{edge}"] < 1.0
+        assert 1e-4 < raw[f"metastability_tw_{edge}"] < 1e-1
+    assert raw["metastability_load"] == pytest.approx(0.005, rel=1e-12)
+    assert raw["metastability_clock_slew"] == pytest.approx(0.05, rel=1e-12)
+
+
+def test_unitless_side_round_trip(sky130, tmp_path):
+    print("liberty: a side of -1 is written as -1 and a load in pF")
+    kit, header = sky130
+    model = made_up_model(kit, header)
+    model["attributes"] |= {"metastability_side_rise": -1.0, "metastability_load": 5e-15, "metastability_td_fall": 3.2e-10}
+    path = liberty.write(model, tmp_path / "side.lib")
+    raw = written_attributes(path)
+    assert raw["metastability_side_rise"] == -1.0
+    assert raw["metastability_load"] == pytest.approx(0.005, rel=1e-12)
+    assert raw["metastability_td_fall"] == pytest.approx(0.32, rel=1e-12)
+    assert liberty.read(path)["attributes"]["metastability_side_rise"] == -1.0
+
+
+def test_attribute_without_unit_is_refused(sky130, tmp_path):
+    print("liberty: an attribute with no declared unit is not written")
+    kit, header = sky130
+    model = made_up_model(kit, header)
+    model["attributes"]["metastability_mystery_rise"] = 1.0
+    with pytest.raises(LibertyError):
+        liberty.write(model, tmp_path / "mystery.lib")
+    assert not (tmp_path / "mystery.lib").exists()
+
+
+def test_attribute_note_sits_beside_the_attributes(sky130, tmp_path):
+    print("liberty: the load note is a comment inside the cell, and a note that would close it early is refused")
+    kit, header = sky130
+    model = made_up_model(kit, header) | {"attribute_note": "5 fF on each output (Q and Q_N)."}
+    text = liberty.write(model, tmp_path / "note.lib").read_text()
+    lines = text.splitlines()
+    at = lines.index("    /* 5 fF on each output (Q and Q_N). */")
+    assert lines[at + 1].strip().startswith("metastability_")
+    assert liberty.read(tmp_path / "note.lib")["cell"] == model["cell"]
+    with pytest.raises(LibertyError):
+        liberty.write(model | {"attribute_note": "closes */ early"}, tmp_path / "bad_note.lib")
+
+
 def test_templates_follow_table_shapes(sky130, tmp_path):
     print("liberty: one template for every table shape, indices in every table")
     kit, header = sky130

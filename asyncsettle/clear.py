@@ -1,0 +1,318 @@
+"""Clear arcs, recovery, removal and pulse width"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import decks, limits, nldm, runner
+from .decks import Tolerance, node, number
+
+SIDE_STATES = ((0, 0), (0, 1), (1, 0), (1, 1))
+NORMAL_WIDTH = 1e-9
+PEAK_SHARE = 0.10
+
+# Bisection ends off round values, so that a trial edge never lands on another source's corner
+EARLY_RELEASE = 301.2345e-12
+SHORT_PULSE = 1.2345e-12
+
+
+class ClearError(nldm.TableError):
+    pass
+
+
+def clear_pin(cell):
+    """The clear input and whether it is asserted low."""
+    found = [pin for pin, role in cell.pins.items() if role == "clear"]
+    if len(found) != 1:
+        raise ClearError(f"{cell.name} has {len(found)} clear pins, not one")
+    pin = found[0]
+    expression = cell.liberty.get("clear", "").replace(" ", "")
+    if expression not in (pin, f"!{pin}"):
+        raise ClearError(f"{cell.name}: the clear function {expression!r} is not {pin} or !{pin}")
+    return pin, expression.startswith("!")
+
+
+def has_clear(cell):
+    return any(role == "clear" for role in cell.pins.values())
+
+
+def output_sense(cell, pin):
+    """+1 for an output that follows the stored bit, -1 for its complement."""
+    return -1 if cell.liberty["functions"][pin].endswith("N") else 1
+
+
+@dataclass
+class Bench:
+    """Ramps, load and times of one clear bench."""
+    clock_slew: float
+    data_slew: float
+    clear_slew: float
+    load: float
+    tolerance: Tolerance = decks.PRODUCTION
+
+    @property
+    def clock_ramp(self):
+        return decks.ramp(self.clock_slew)
+
+    @property
+    def data_ramp(self):
+        return decks.ramp(self.data_slew)
+
+    @property
+    def clear_ramp(self):
+        return decks.ramp(self.clear_slew)
+
+    def settle(self):
+        return self.load * 25e-9 / 1e-12
+
+    def pulse_times(self, longest):
+        """Store edge, side-state edge, clear edge and stop time of a pulse bench."""
+        store = self.clock_ramp + 50e-12
+        side = store + 400e-12 + self.clock_ramp + self.settle()
+        edge = side + max(self.clock_ramp, self.data_ramp) + 200e-12 + self.settle()
+        return store, side, edge, edge + longest + self.clear_ramp / 2 + nldm.table_window(self.load)
+
+    def release_times(self, lead):
+        """Clock edge and stop time of a release bench whose clear may end lead before or after the edge."""
+        edge = lead + self.clear_ramp + self.clock_ramp + 200e-12
+        return edge, edge + lead + self.clear_ramp + nldm.table_window(self.load)
+
+
+def deck(cell, corner, bench, mode, times, control, title):
+    """A clear bench: mode 'pulse' stores a one and pulses the clear, 'release' ends a clear near a clock edge."""
+    netlist, ports = decks.prepare(cell)
+    pin, active_low = clear_pin(cell)
+    asserted, released = ("0", "{vdd}") if active_low else ("{vdd}", "0")
+    if mode == "pulse":
+        store, side, edge, _ = times
+        clock = ["0 0", "{tstore - cramp/2} 0", "{tstore + cramp/2} {vdd}", "{tside - cramp/2} {vdd}",
+                 "{tside + cramp/2} {cside*vdd}"]
+        data = ["0 {vdd}", "{tside - dramp/2} {vdd}", "{tside + dramp/2} {dside*vdd}"]
+        clear = [f"0 {released}", f"{{tedge - rramp/2}} {released}", "{tedge - rramp/2 + rdepth} {rbottom}",
+                 "{tedge + width + rramp/2 - rdepth} {rbottom}", f"{{tedge + width + rramp/2}} {released}"]
+    else:
+        edge, _ = times
+        store = side = 0.0
+        clock = ["0 0", "{tedge - cramp/2} 0", "{tedge + cramp/2} {vdd}"]
+        data = ["0 {vdd}"]
+        clear = [f"0 {asserted}", f"{{trelease - rramp/2}} {asserted}", f"{{trelease + rramp/2}} {released}"]
+    if cell.decision_edge != "rise":
+        raise ClearError(f"{cell.name}: clear benches are built for rising-edge flip-flops only")
+
+    held = {name: level for name, level in cell.held.items() if name != pin}
+    supplies = [f"v{node(name)} {node(name)} 0 {{{level}}}" if level != "0" else f"v{node(name)} {node(name)} 0 0"
+                for name, level in cell.kit.power_pins.items()]
+    supplies += [f"vheld_{node(name)} {node(name)} 0 {{{level}}}" if level != "0" else f"vheld_{node(name)} {node(name)} 0 0"
+                 for name, level in held.items()]
+    loads = [f"cload_{node(name)} {node(name)} 0 {{cl}}" for name in cell.outputs]
+    marks = [f"bmark_{node(name)} mark_{node(name)} 0 v=(time < 5p) ? (vdd - v({node(name)})) : v({node(name)})"
+             for name in cell.outputs]
+    return decks.template("clear.sp").substitute(
+        title=title, header="\n".join(cell.kit.header(corner)), reltol=number(bench.tolerance.reltol),
+        netlist=netlist.strip(), store=number(store), side=number(side), tedge=number(edge), load=number(bench.load),
+        clock_ramp=number(bench.clock_ramp), data_ramp=number(bench.data_ramp), clear_ramp=number(bench.clear_ramp),
+        asserted=asserted.strip("{}"), released=released.strip("{}"), supplies="\n".join(supplies),
+        clock_node=node(cell.clock), clock_pwl=" ".join(clock), data_node=node(cell.data), data_pwl=" ".join(data),
+        clear_node=node(pin), clear_pwl=" ".join(clear), ports=" ".join(node(name) for name in ports), cell=cell.name,
+        loads="\n".join(loads), marks="\n".join(marks), control=control)
+
+
+def transient(bench, stop):
+    step = bench.tolerance.max_step
+    return f"tran {number(step)} {number(stop + 0.37 * step)} 0 {number(step)}"
+
+
+def slowest(states):
+    """The largest of each figure over the side states, so that a table holds in every state."""
+    if not states:
+        raise ClearError("no side state was measured")
+    return tuple(max(column) for column in zip(*states))
+
+
+# Clear arcs
+
+def clear_point(cell, corner, clear_slew, load, tolerance=decks.PRODUCTION):
+    """Clear-to-output delay and transition of every output at one slew and load, in the slowest side state."""
+    clock_slew, data_slew, _ = limits.point()
+    bench = Bench(clock_slew, data_slew, clear_slew, load, tolerance)
+    times = bench.pulse_times(0.0)
+    *_, edge, stop = times
+    measures, names = nldm.edge_measures(cell, stop, corner, None)
+    tran = transient(bench, stop)
+    control = []
+    for clock_level, data_level in SIDE_STATES:
+        control += [f"alterparam cside = {clock_level}", f"alterparam dside = {data_level}", "alterparam width = 1",
+                    "reset", tran, *measures, f'echo "@record {clock_level}{data_level}"', f"print {names}",
+                    'echo "@end"', "destroy all"]
+    text = deck(cell, corner, bench, "pulse", times, "\n".join(control),
+                f"clear arcs of {cell.name}, clear slew {clear_slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
+    records = runner.records(runner.run(cell.kit, text, f"{cell.name}-clear"))
+    if len(records) != len(SIDE_STATES):
+        raise ClearError(f"{cell.name}: the clear deck printed {len(records)} records where {len(SIDE_STATES)} states ran")
+    found = {}
+    for pin in cell.outputs:
+        rises = output_sense(cell, pin) < 0
+        direction = "rise" if rises else "fall"
+        name = node(pin)
+        states = []
+        for record in records:
+            if (record[f"end_{name}"] > corner.vdd / 2) != rises:
+                raise ClearError(f"{cell.name} {pin}: output did not clear in state CLK, D = {record['label']} "
+                                 f"at clear slew {clear_slew:.3g} s, load {load:.3g} F")
+            crossings = [record[f"t{share}_{name}"] for share in (20, 50, 80)]
+            if min(crossings) <= edge - bench.clear_ramp / 2:
+                raise ClearError(f"{cell.name} {pin}: output crossed before the clear edge began in state {record['label']}")
+            states.append((crossings[1] - edge, abs(crossings[2] - crossings[0])))
+        found[pin, direction] = slowest(states)
+    return found
+
+
+def clear_tables(cell, corner, index=None):
+    """Clear-arc delay and transition tables on the kit's index for that arc, refined where a centre misses."""
+    pin, _ = clear_pin(cell)
+    index = index or nldm.shipped_index(cell, cell.outputs[0], pin)
+    return nldm.timing_tables(cell, corner, index, point=clear_point, what="clear arcs")
+
+
+# Recovery and removal
+
+def release_control(cell, corner, bench, kind, times):
+    """Bisection of the clear release against the clock edge, in one control loop."""
+    edge, stop = times
+    tran = transient(bench, stop)
+    pin = node(cell.fitted[0])
+    vmid = number(corner.vdd / 2)
+    lead = nldm.lead(bench.clock_slew, bench.clear_slew)
+    early = EARLY_RELEASE + bench.clear_ramp / 2 + bench.clock_ramp / 2
+    level_time = number(stop - 1e-13)
+    if kind == "recovery":
+        moved, low, high = "ahead", -early, lead
+        run = ["reset", tran, f"meas tran settled find v({pin}) at={level_time}",
+               f"let const.ok = (settled - {vmid}) gt 0",
+               "if ok",
+               f"  meas tran crossing when v(mark_{pin})={vmid} cross=last",
+               "  let const.ok = (crossing - tedgeval) le limitval",
+               "end",
+               "setplot const", "destroy all"]
+    else:
+        # Removal holds when no output leaves its rail by more than a tenth of the supply
+        moved, low, high = "after", -early, lead
+        run = ["reset", tran]
+        checks = []
+        for name in cell.outputs:
+            if output_sense(cell, name) > 0:
+                run.append(f"meas tran worst_{node(name)} max v({node(name)}) from=50e-12 to={level_time}")
+                checks.append(f"(worst_{node(name)} lt {number(PEAK_SHARE * corner.vdd)})")
+            else:
+                run.append(f"meas tran worst_{node(name)} min v({node(name)}) from=50e-12 to={level_time}")
+                checks.append(f"(worst_{node(name)} gt {number((1 - PEAK_SHARE) * corner.vdd)})")
+        run += [f"let const.ok = {' & '.join(checks)}", "setplot const", "destroy all"]
+    return decks.control(
+        "constraint.control", assign="alterparam ahead = 0\nalterparam after = 0", edge_time=number(edge),
+        moved=moved, normal_offset=number(high), tran=tran, pin=pin, level_time=level_time, vmid=vmid,
+        push_out=1 + nldm.PUSH_OUT, low=number(low), high=number(high), run="\n".join(run), steps=nldm.CONSTRAINT_STEPS)
+
+
+def release(cell, corner, kind, clock_slew, clear_slew, tolerance=decks.PRODUCTION):
+    """Recovery (clear ends before the clock) or removal (clear ends after it) at one slew pair, in seconds."""
+    _, data_slew, load = limits.point()
+    bench = Bench(clock_slew, data_slew, clear_slew, load, tolerance)
+    times = bench.release_times(nldm.lead(clock_slew, clear_slew))
+    control = release_control(cell, corner, bench, kind, times)
+    text = deck(cell, corner, bench, "release", times, control,
+                f"{kind} of {cell.name}, clock slew {clock_slew * 1e12:.4g} ps, clear slew {clear_slew * 1e12:.4g} ps")
+    return _bisected(runner.run(cell.kit, text, f"{cell.name}-{kind}"), cell, kind)
+
+
+# Pulse width
+
+def width_control(cell, corner, bench, times, side_state):
+    _, _, edge, stop = times
+    tran = transient(bench, stop)
+    pin = node(cell.fitted[0])
+    vmid = number(corner.vdd / 2)
+    normal = NORMAL_WIDTH + bench.clear_ramp
+    level_time = number(stop - 1e-13)
+    clock_level, data_level = side_state
+    run = ["reset", tran, f"meas tran settled find v({pin}) at={level_time}",
+           f"let const.ok = ({vmid} - settled) gt 0",
+           "if ok",
+           f"  meas tran crossing when v(mark_{pin})={vmid} cross=last",
+           "  let const.ok = (crossing - tedgeval) le limitval",
+           "end",
+           "setplot const", "destroy all"]
+    return decks.control(
+        "constraint.control", assign=f"alterparam cside = {clock_level}\nalterparam dside = {data_level}",
+        edge_time=number(edge), moved="width", normal_offset=number(normal), tran=tran, pin=pin,
+        level_time=level_time, vmid=vmid, push_out=1 + nldm.PUSH_OUT, low=number(SHORT_PULSE), high=number(normal),
+        run="\n".join(run), steps=nldm.CONSTRAINT_STEPS)
+
+
+def pulse_width(cell, corner, clear_slew, side_state, tolerance=decks.PRODUCTION):
+    """Shortest clear pulse, 50 % to 50 %, after which the output clears within the push-out of a long pulse."""
+    clock_slew, data_slew, load = limits.point()
+    bench = Bench(clock_slew, data_slew, clear_slew, load, tolerance)
+    times = bench.pulse_times(NORMAL_WIDTH + bench.clear_ramp)
+    control = width_control(cell, corner, bench, times, side_state)
+    state = "".join(map(str, side_state))
+    text = deck(cell, corner, bench, "pulse", times, control,
+                f"clear pulse width of {cell.name}, CLK and D {state}, clear slew {clear_slew * 1e12:.4g} ps")
+    return _bisected(runner.run(cell.kit, text, f"{cell.name}-width-{state}"), cell, "pulse width")
+
+
+def _bisected(log, cell, kind):
+    found = [record for record in runner.records(log) if record["label"] == "constraint"]
+    if len(found) != 1:
+        raise ClearError(f"{cell.name} {kind}: the deck printed no result")
+    record = found[0]
+    if record["fault"]:
+        raise ClearError(f"{cell.name} {kind}: the search bracket ends gave outcomes {record['oklo']:g} and {record['okhi']:g}")
+    return 0.5 * (record["lo"] + record["hi"])
+
+
+def constraint_tables(cell, corner, slews=nldm.CONSTRAINT_SLEWS):
+    """Recovery and removal on the constraint index, and the pulse width of the slowest side state."""
+    jobs = [(cell, corner, kind, clock_slew, clear_slew)
+            for kind in ("recovery", "removal") for clock_slew in slews for clear_slew in slews]
+    widths = [(cell, corner, clear_slew, state) for clear_slew in slews for state in SIDE_STATES]
+    values = runner.parallel(_job, [("release", *job) for job in jobs] + [("width", *job) for job in widths],
+                             f"{cell.name} recovery, removal and pulse width")
+    found = dict(zip([job[2:] for job in jobs], values[:len(jobs)]))
+    tables = {}
+    for kind in ("recovery", "removal"):
+        matrix = np.array([[found[kind, clock_slew, clear_slew] for clear_slew in slews] for clock_slew in slews])
+        tables[kind] = {"index_1": list(slews), "index_2": list(slews), "values": matrix}
+    by_state = dict(zip([(job[2], job[3]) for job in widths], values[len(jobs):]))
+    tables["width"] = {"index_1": list(slews),
+                       "values": np.array([slowest([(by_state[slew, state],) for state in SIDE_STATES])[0]
+                                           for slew in slews])}
+    tables["width_states"] = by_state
+    return tables
+
+
+def _job(kind, *arguments):
+    return release(*arguments) if kind == "release" else pulse_width(*arguments)
+
+
+# Liberty groups
+
+def arcs(cell, delay_tables, constraints):
+    """Timing groups of the clear pin: clear or preset arcs of each output, recovery, removal and pulse width."""
+    pin, active_low = clear_pin(cell)
+    found = []
+    for output in cell.outputs:
+        follows = output_sense(cell, output) > 0
+        direction = "fall" if follows else "rise"
+        found.append({"pin": output, "related_pin": pin, "timing_type": "clear" if follows else "preset",
+                      "timing_sense": "positive_unate" if follows == active_low else "negative_unate",
+                      "tables": {f"cell_{direction}": delay_tables[output, f"cell_{direction}"],
+                                 f"{direction}_transition": delay_tables[output, f"{direction}_transition"]}})
+    released = "rise" if active_low else "fall"
+    edge = "rising" if cell.decision_edge == "rise" else "falling"
+    for kind in ("recovery", "removal"):
+        found.append({"pin": pin, "related_pin": cell.clock, "timing_type": f"{kind}_{edge}",
+                      "tables": {f"{released}_constraint": constraints[kind]}})
+    asserted = "fall" if active_low else "rise"
+    found.append({"pin": pin, "related_pin": pin, "timing_type": "min_pulse_width",
+                  "tables": {f"{asserted}_constraint": constraints["width"]}})
+    return found

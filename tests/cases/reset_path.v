@@ -1,0 +1,6 @@
+// One clear flip-flop between ports, for timing its reset path
+module reset_path (clk, d, reset_b, q, q_n);
+  input clk, d, reset_b;
+  output q, q_n;
+  sg13g2_dfrbp_1 flop (.CLK(clk), .D(d), .RESET_B(reset_b), .Q(q), .Q_N(q_n));
+endmodule

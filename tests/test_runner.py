@@ -1,0 +1,167 @@
+"""Worker pool, progress lines and the cache"""
+
+import os
+import re
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from asyncsettle import kits, runner
+from asyncsettle.cells import ROOT
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+POLLS = 600
+POLL = 0.1
+
+# Stopping must take far less than one balance deck, so that a pool left to finish its jobs is caught
+STOP_POLLS = 50
+PROBE = "* cache probe\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+
+
+# Process tree
+
+def children(pid):
+    found = []
+    for task in Path(f"/proc/{pid}/task").glob("*"):
+        try:
+            found += [int(child) for child in (task / "children").read_text().split()]
+        except OSError:
+            pass
+    return found
+
+
+def descendants(pid):
+    found = []
+    for child in children(pid):
+        found += [child, *descendants(child)]
+    return found
+
+
+def name_of(pid):
+    try:
+        return Path(f"/proc/{pid}/comm").read_text().strip()
+    except OSError:
+        return ""
+
+
+def alive(pid):
+    """Whether the process exists and is not a zombie waiting to be reaped."""
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except (OSError, IndexError):
+        return False
+    return state != "Z"
+
+
+def busy_workers(pid):
+    """Children of the main process that run an ngspice child of their own."""
+    return [child for child in children(pid) if any(name_of(grandchild) == "ngspice" for grandchild in children(child))]
+
+
+# Jobs of the pool test
+
+def sleeper(folder):
+    (folder / "sleeper").write_text(str(os.getpid()))
+    subprocess.run(["sleep", "600"])
+
+
+def failer(folder):
+    for _ in range(POLLS):
+        marked = folder / "sleeper"
+        if marked.is_file() and children(int(marked.read_text())):
+            worker = int(marked.read_text())
+            (folder / "pids").write_text(" ".join(map(str, [worker, *children(worker)])))
+            raise RuntimeError("planned failure")
+        time.sleep(POLL)
+    raise AssertionError("the sleeper never started its child")
+
+
+def job(kind, folder):
+    return {"sleep": sleeper, "fail": failer}[kind](folder)
+
+
+# Tests
+
+def test_progress_line(capsys):
+    print("runner: a progress line starts with the elapsed whole seconds")
+    capsys.readouterr()
+    runner.progress("check: something")
+    line = capsys.readouterr().out
+    assert re.fullmatch(r"\[ {0,5}\d+ s\] check: something\n", line), line
+    assert len(line.split("]")[0]) == len("[     0 s")
+
+
+def test_parallel_ends_its_workers_on_a_failure(tmp_path, monkeypatch):
+    print("runner: a failed job ends the other workers and their children at once")
+    monkeypatch.setenv(runner.WORKERS, "2")
+    with pytest.raises(RuntimeError, match="planned failure"):
+        runner.parallel(job, [("sleep", tmp_path), ("fail", tmp_path)], "pool test")
+    recorded = [int(pid) for pid in (tmp_path / "pids").read_text().split()]
+    assert len(recorded) == 2
+    for _ in range(POLLS):
+        if not any(alive(pid) for pid in recorded):
+            break
+        time.sleep(POLL)
+    assert not [pid for pid in recorded if alive(pid)]
+
+
+def test_fresh_reruns_and_overwrites_the_cache(tmp_path, monkeypatch):
+    print("runner: a fresh run ignores the cached log and writes its own in its place")
+    monkeypatch.setattr(runner, "BUILD", tmp_path / "build")
+    monkeypatch.delenv(runner.FRESH, raising=False)
+    kit = kits.kit("sky130hd")
+    log = runner.run(kit, PROBE, "probe")
+    digest = runner.key(kit, PROBE)
+    cached = tmp_path / "build" / "cache" / digest[:2] / f"{digest}.log"
+    assert cached.read_text() == log
+    cached.write_text("stale")
+    assert runner.run(kit, PROBE, "probe") == "stale"
+    monkeypatch.setenv(runner.FRESH, "1")
+    rerun = runner.run(kit, PROBE, "probe")
+    assert rerun != "stale" and "v(a) = 1" in rerun
+    assert cached.read_text() == rerun
+    assert not any((tmp_path / "build" / "runs").iterdir())
+
+
+@pytest.mark.parametrize("stop", [signal.SIGTERM, signal.SIGINT])
+def test_stopping_the_main_process_ends_every_worker(stop, tmp_path, extracted):
+    print(f"runner: {stop.name} to a characterisation ends its workers and their ngspice runs")
+    log = tmp_path / "log"
+    environment = dict(os.environ, **{runner.WORKERS: "2"})
+    environment.pop(runner.FRESH, None)
+    with open(log, "w") as output:
+        main = subprocess.Popen([sys.executable, "-m", "asyncsettle", "characterise", CELL, "--fresh",
+                                 "--out", str(tmp_path / "lib")], cwd=ROOT, env=environment,
+                                stdout=output, stderr=subprocess.STDOUT)
+    try:
+        # Wait for the pool, after the normal delays that run in the main process
+        for _ in range(POLLS):
+            if busy_workers(main.pid) or main.poll() is not None:
+                break
+            time.sleep(POLL)
+        assert main.poll() is None, log.read_text()
+        assert busy_workers(main.pid), log.read_text()
+
+        recorded = descendants(main.pid)
+        assert any(name_of(pid) == "ngspice" for pid in recorded)
+        print(f"  {len(recorded)} processes below the main process: "
+              f"{', '.join(f'{pid} {name_of(pid)}' for pid in recorded)}")
+        main.send_signal(stop)
+        for _ in range(STOP_POLLS):
+            if main.poll() is not None and not any(alive(pid) for pid in recorded):
+                break
+            time.sleep(POLL)
+        left = [(pid, name_of(pid)) for pid in recorded if alive(pid)]
+        assert not left, left
+        assert main.returncode == 128 + stop, log.read_text()
+        text = log.read_text()
+        assert "Traceback" not in text and f"stopped by {stop.name}" in text
+        assert not (tmp_path / "lib").exists()
+    finally:
+        if main.poll() is None:
+            main.kill()
+            main.wait()

@@ -44,6 +44,43 @@ The maximum steps sit just under 5 ps and 1 ps, because a ramp spanning a whole 
 
 The setup or hold time is the data offset at which clock-to-Q pushes out 10 % over its normal value, or the cell fails to store, found by 16 bisection steps in one control loop after both bracket ends are run.
 
+### Loads on the outputs
+
+Every bench loads each output of the cell alike, as the sign-off's benches do. On sg13g2_dfrbp_1 this puts the same capacitor on Q and Q_N.
+
+| Result | Load on each output (Q, and Q_N where the cell has it) | Clock and data ramps |
+|---|---|---|
+| CLK-to-Q delay and transition tables | the table's load index | clock by the slew index, data 50 ps |
+| clear and preset tables | the table's load index | clear by the slew index, clock and data 50 ps |
+| setup, hold, recovery, removal, pulse width | 5 fF | by the constraint index, the other input 50 ps |
+| input pin capacitance | 5 fF | the measured pin 50 ps |
+| metastability attributes | 5 fF | clock and data 50 ps |
+
+The load matters. A second simulation of sg13g2_dfrbp_1 with Q_N left open gave td 4.2 ps higher and Tw 1.1 ps wider on the rising edge, and Q 2.6 ps to 7.9 ps slower than the table across its index. Each written library repeats its load and ramps in a comment beside the metastability attributes.
+
+### The clear pin
+
+sg13g2_dfrbp_1 has an active-low clear, RESET_B. Its library carries the clear arcs of both outputs, recovery and removal against CLK, and the minimum pulse width of RESET_B.
+
+| Group | pin, related_pin | timing_type, timing_sense | Tables | Index |
+|---|---|---|---|---|
+| clear of Q | Q, RESET_B | clear, positive_unate | cell_fall, fall_transition | the kit's index for RESET_B to Q, with points added where a cell centre misses |
+| clear of Q_N | Q_N, RESET_B | preset, negative_unate | cell_rise, rise_transition | the same index |
+| recovery | RESET_B, CLK | recovery_rising | rise_constraint | CLK slew by RESET_B slew (10, 500, 1500 ps) |
+| removal | RESET_B, CLK | removal_rising | rise_constraint | the same index |
+| pulse width | RESET_B, RESET_B | min_pulse_width | fall_constraint | RESET_B slew (10, 500, 1500 ps) |
+
+Q_N rises when the clear is asserted. A Liberty clear arc sets its output low, so the arc of Q_N is a preset arc, as in the kit's own library.
+
+| Bench | Sequence | Result |
+|---|---|---|
+| clear arc | One clock edge stores a one. CLK and D then move to one of four side states (each 0 or 1), and RESET_B falls. | The delay runs from RESET_B's 50 % point to the output's last 50 % crossing. Each entry is the largest delay and the largest transition over the four side states. |
+| recovery | RESET_B is asserted from the start, D is high, and RESET_B is released s ahead of the one rising CLK edge. | The least s at which the edge stores the one with clock-to-Q at most 10 % over its value for a release 1 ns ahead of both ramps. |
+| removal | The same bench, with RESET_B released r after the CLK edge. | The least r at which neither output leaves its rail by more than 10 % of the supply, so that the edge is ignored. |
+| pulse width | As the clear arc up to the side state, then a low pulse on RESET_B whose 50 % points lie w apart. | The least w after which Q falls within 10 % of its delay for a pulse 1 ns longer than its ramp, taken in the slowest of the four side states. |
+
+A pulse shorter than its ramps becomes a triangle whose sides are the two ramps. Its apex is cut 0.1 ps short on each side to keep the source's time points apart. Each search runs 16 bisection steps in one control loop after both bracket ends. On sg13g2_dfrbp_1 the slowest side state is CLK high and D low, which makes the clear of Q about 10 % slower than CLK low at the fastest slews.
+
 | Attribute (per edge, _rise or _fall) | Meaning |
 |---|---|
 | metastability_tau | tau |
