@@ -1,6 +1,6 @@
 # asyncsettle
 
-asyncsettle measures the metastability resolution constant tau and the window Tw of open-kit flip-flops with ngspice, and writes them, together with clock-to-Q and setup/hold tables, into one Liberty file per cell that OpenSTA and Yosys read. tau and Tw come from the direct balance-point method: the data-to-clock offset is bisected to the balance point s0, and the clock-to-Q delay is fitted on a logarithmic grid of offsets dt = s - s0 as tcq = td + tau ln(Tw / dt).
+asyncsettle measures the metastability resolution constant tau and the window Tw of open-kit flip-flops with ngspice, and writes them, together with clock-to-Q, setup/hold and clear tables, into one Liberty file per cell that OpenSTA and Yosys read. tau and Tw come from the direct balance-point method: the data-to-clock offset is bisected to the balance point s0, and the clock-to-Q delay is fitted on a logarithmic grid of offsets dt = s - s0 as tcq = td + tau ln(Tw / dt).
 
 Every number comes from the project's own ngspice runs on the C-extracted layout netlists of the kits installed on this machine. No table is copied from a shipped library, and a failed run stops its job with deck and log kept.
 
@@ -9,7 +9,7 @@ Every number comes from the project's own ngspice runs on the C-extracted layout
 | Cell | Kit | Corner | Library |
 |---|---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 | sky130hd | tt, 1.8 V, 25 C | lib/sky130hd/sky130_fd_sc_hd__dfxtp_1__tt.lib |
-| sg13g2_dfrbp_1 | ihp-sg13g2 | typ, 1.2 V, 25 C | lib/sg13g2/sg13g2_dfrbp_1__typ.lib |
+| sg13g2_dfrbp_1 | ihp-sg13g2 | typ, 1.2 V, 25 C | lib/sg13g2/sg13g2_dfrbp_1__typ.lib, with the clear arcs, recovery, removal and pulse width of RESET_B |
 
 The other cells of the design are listed in signoff/pending until they are built.
 
@@ -20,9 +20,11 @@ On a fresh machine of this kind (ngspice, OpenSTA, Yosys, Magic, Netgen, the kit
 | Command | What it does |
 |---|---|
 | `make` | installs the Python environment, extracts the netlists, characterises both cells on every core into build/lib, checks them, publishes those that pass into lib/ and writes reports/metastability.csv |
-| `make test` | installs the Python environment and runs `build/venv/bin/python -m pytest -q tests` |
+| `make test` | installs the Python environment, extracts the netlists and runs `build/venv/bin/python -m pytest -q tests` |
 
-CI runs `bash .ci/run`, which also rebuilds the CI sample and runs the sign-off. The user guide in doc/user_guide.md gives the method, the outputs and the measured CI times.
+On a clean clone of commit a6c9896, `make` took 598 s (10 min) on six cores (`taskset -c 2-7`, with a two-core CI run on the other two), with an empty cache. Simulation logs are cached under build/cache, so a second `make` with unchanged decks takes its results from the cache and took 2 s. To force fresh simulations, remove build/cache, or give `--fresh` to `asyncsettle characterise` and `asyncsettle check`.
+
+CI runs `bash .ci/run`, which rebuilds the CI sample, runs `make test` and runs the sign-off. The user guide in doc/user_guide.md gives the method, the outputs, the commands and the measured CI times.
 
 ## Sign-off
 

@@ -1,6 +1,6 @@
 # asyncsettle user guide
 
-asyncsettle characterises flip-flops of the open kits with ngspice and writes one Liberty file per cell and corner. Besides the usual clock-to-Q and setup/hold tables, each file carries the metastability resolution constant tau and the window Tw of both output edges, measured by the direct balance-point method.
+asyncsettle characterises flip-flops of the open kits with ngspice and writes one Liberty file per cell and corner. Besides the usual clock-to-Q and setup/hold tables, and the clear arcs, recovery, removal and pulse width of a cell with a clear pin, each file carries the metastability resolution constant tau and the window Tw of both output edges, measured by the direct balance-point method.
 
 ## The direct method
 
@@ -44,6 +44,20 @@ The maximum steps sit just under 5 ps and 1 ps, because a ramp spanning a whole 
 
 The setup or hold time is the data offset at which clock-to-Q pushes out 10 % over its normal value, or the cell fails to store, found by 16 bisection steps in one control loop after both bracket ends are run.
 
+| Attribute (per edge, _rise or _fall) | Meaning | Unit |
+|---|---|---|
+| metastability_tau | tau | time_unit |
+| metastability_tw | Tw, one-sided, on the late side | time_unit |
+| metastability_balance | s0, data before the decision edge | time_unit |
+| metastability_td | td | time_unit |
+| metastability_side | +1 where the late side is the capture side, -1 otherwise | none |
+| metastability_window | the window after the decision edge | time_unit |
+| metastability_fit_low, metastability_fit_high | the fitted range of dt | time_unit |
+| metastability_clock_slew, metastability_data_slew | the ramps of the measurement point (50 ps), once per cell | time_unit |
+| metastability_load | the load on each output at the measurement point (5 fF), once per cell | capacitive_load_unit |
+
+Times are written in the kit's time unit with twelve significant digits, so s0 keeps 1e-20 s. The _rise attributes belong to data rising, that is Q rising on a non-inverting output.
+
 ### Loads on the outputs
 
 Every bench loads each output of the cell alike, as the sign-off's benches do. On sg13g2_dfrbp_1 this puts the same capacitor on Q and Q_N.
@@ -81,22 +95,9 @@ Q_N rises when the clear is asserted. A Liberty clear arc sets its output low, s
 
 A pulse shorter than its ramps becomes a triangle whose sides are the two ramps. Its apex is cut 0.1 ps short on each side to keep the source's time points apart. Each search runs 16 bisection steps in one control loop after both bracket ends. On sg13g2_dfrbp_1 the slowest side state is CLK high and D low, which makes the clear of Q about 10 % slower than CLK low at the fastest slews.
 
-| Attribute (per edge, _rise or _fall) | Meaning |
-|---|---|
-| metastability_tau | tau |
-| metastability_tw | Tw, one-sided, on the late side |
-| metastability_balance | s0, data before the decision edge |
-| metastability_td | td |
-| metastability_side | +1 where the late side is the capture side, -1 otherwise |
-| metastability_window | the window after the decision edge |
-| metastability_fit_low, metastability_fit_high | the fitted range of dt |
-| metastability_clock_slew, metastability_data_slew, metastability_load | the measurement point (50 ps, 50 ps, 5 fF), once per cell |
-
-Times are written in the kit's time unit with twelve significant digits, so s0 keeps 1e-20 s. The _rise attributes belong to data rising, that is Q rising on a non-inverting output.
-
 ## Results
 
-The committed libraries hold these figures. They come from `make`'s two steps, `asyncsettle characterise sky130_fd_sc_hd__dfxtp_1 sg13g2_dfrbp_1 --out build/lib` and `asyncsettle check ... --publish lib`, at commit fa834ab on 2026-12-19, and reports/metastability.csv carries them with the check figures.
+The committed libraries hold these figures. They come from `make` on a clean clone of commit a6c9896 on 2026-12-20, whose two steps are `asyncsettle characterise sky130_fd_sc_hd__dfxtp_1 sg13g2_dfrbp_1 --out build/lib` and `asyncsettle check ... --publish lib --report reports/metastability.csv`. reports/metastability.csv carries them with the check figures. The metastability figures equal those of the first characterisation at commit fa834ab.
 
 | Cell | Edge | td (ps) | s0 (ps) | tau (ps) | Tw (ps) | Fitted dt (s) |
 |---|---|---|---|---|---|---|
@@ -107,28 +108,54 @@ The committed libraries hold these figures. They come from `make`'s two steps, `
 
 On every edge the late side is the capture side. The extracted sky130_fd_sc_hd__dfxtp_1, data rising, lands within 0.5 % of the figures the plan quoted (td 322.7 ps, s0 43.48 ps, tau 69.5 ps, Tw 5.7 ps). Its falling edge bends away from the log line above about 1e-13 s, so its fit has a worst residual of 5.5 ps where the rising edge has 0.9 ps. On sg13g2_dfrbp_1 tau is larger than td / 2 and Tw is three to five times that of dfxtp_1, so the fitted range reaches past 1 ps.
 
-| Sign-off figure (signoff run, 2026-12-19) | sky130hd | sg13g2 |
-|---|---|---|
-| median error of delays and slews against the kit's tables (bound 10 %) | 5.6 % | 2.5 % |
-| median error of setup and hold against the kit's tables (not judged) | 10.8 % | 23.4 % |
+The clear pin of sg13g2_dfrbp_1, from the same run:
 
-The constraint figures differ from the kits' because the definitions differ. This project takes the 10 % push-out of clock-to-Q, and the sign-off only checks that the cell works at each setup and hold and is disturbed 30 % short of it.
+| Figure at the fastest slews (10 ps, clear arcs 18.6 ps and 1 fF) | Value |
+|---|---|
+| RESET_B falling to Q falling | 239.4 ps |
+| RESET_B falling to Q_N rising | 208.1 ps |
+| recovery | 170.8 ps |
+| removal | -116.2 ps |
+| pulse width of RESET_B low | 114.8 ps (453.4 ps at 500 ps slew, 741.4 ps at 1500 ps) |
+
+No cell centre of the clear tables missed 5 % or 2 ps on the kit's 7 by 7 index, so no point was added.
+
+| Sign-off figure (`.ci/run` on a clean clone of a6c9896, 2026-12-20) | sky130hd | sg13g2 |
+|---|---|---|
+| median error of delays and slews against the kit's tables (bound 10 %) | 5.6 % | 1.7 % |
+| median error of constraints against the kit's tables (not judged) | 10.8 % | 22.0 % |
+| items of the arcs check, all passed | 14 | 34 |
+
+The sg13g2 median fell from 2.5 % to 1.7 % because the clear tables now count in it. The constraint figures differ from the kits' because the definitions differ. This project takes the 10 % push-out of clock-to-Q (or, for removal, a 10 % excursion from the rail), and the sign-off checks that the cell works at each setup, hold, recovery, removal and pulse width and is disturbed 30 % short of it.
 
 ## Using it
 
 | Command | Result |
 |---|---|
-| `make` | characterises the cells of the Makefile into build/lib, checks them, copies those that pass into lib/ and writes reports/metastability.csv |
-| `make test` | runs the tests |
-| `python -m asyncsettle characterise CELL ... --out DIR` | characterises cells into DIR/KIT/CELL__CORNER.lib |
-| `python -m asyncsettle characterise CELL --attributes-only CELL --out DIR` | runs the direct method again and takes tables and capacitances from the library in lib/ |
-| `python -m asyncsettle check LIB ... [--publish lib]` | plays the written models back in ngspice and writes the report |
+| `make` | extracts the netlists, characterises the cells of the Makefile into build/lib, checks them, copies those that pass into lib/ and writes reports/metastability.csv |
+| `make test` | builds the Python environment, extracts the netlists where they are missing, and runs the tests |
+| `asyncsettle cells` | lists the described cells with their kit and corners |
+| `asyncsettle characterise CELL ...` | characterises cells into build/lib/KIT/CELL__CORNER.lib (`--out DIR` for another folder) |
+| `asyncsettle characterise CELL ... --attributes-only` | runs the direct method again for every named cell and takes its tables and capacitances from its library in lib/ |
+| `asyncsettle check LIB ...` | plays the written models back in ngspice and writes build/reports/metastability.csv (`--report CSV` for another file) |
+| `asyncsettle check LIB ... --publish lib` | also copies each library that passed into lib/KIT |
+| `asyncsettle --version` | prints the version |
 
-Every command runs one worker a core (ASYNCSETTLE_WORKERS overrides the count), one ngspice process a deck, and prints its progress.
+The commands run as `build/venv/bin/python -m asyncsettle` or, with build/venv/bin on PATH, as `asyncsettle`. Each option's help gives its default. Every command runs one worker a core (ASYNCSETTLE_WORKERS sets the count) and one ngspice process a deck, and prints its progress on lines led by the seconds since it started.
+
+Simulation logs are cached under build/cache, so a second `make` with unchanged decks takes its results from the cache and finishes in about a minute. To force fresh simulations, give `--fresh` to `characterise` or `check`, which reruns every simulation and overwrites its cache entry, or remove build/cache.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | done, and every checked library passed |
+| 1 | a method failure (no switch with data 1 ns ahead, a table whose cell centres still miss), a failed ngspice run, or a check that missed |
+| 2 | a bad input (an unknown cell, corner or kit, a PDK_ROOT without the kit, a missing library for `--attributes-only`) or a missing tool (ngspice, or `signoff` where a netlist must be extracted) |
+
+Every error is one line on standard error, and a bad input writes nothing. `check` still writes a report row for every library it was given, with the reason, when a tool is missing. Stopping a command with Ctrl-C or SIGTERM ends its workers and their ngspice runs.
 
 ## Own checks
 
-`asyncsettle check` reads each written Liberty file and plays the model back in ngspice on build/extracted/CELL.spice, read directly and not through the netlist preparation. It fails when any check misses or cannot run, and `--publish` leaves a cell that misses out of lib/ and prints the pending row to add.
+`asyncsettle check` reads each written Liberty file and plays the model back in ngspice on build/extracted/CELL.spice, read directly and not through the netlist preparation. It fails when any check misses or cannot run. A library that misses leaves lib/ as it is, and the check prints the row to add to signoff/pending and the `git rm` that takes the committed copy out, so that removing a committed library is always a commit of its own. The report holds one row for each edge of every library given, sorted by kit, cell and edge, and a library that cannot be checked gets its rows with the reason.
 
 | Check | Bound |
 |---|---|
@@ -155,17 +182,17 @@ Tw is one-sided, as fitted. It counts only the data edges on the late side of s0
 
 ## CI time
 
-CI runs `bash .ci/run` on a fresh clone. These times were measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit 59b89b0 on 2026-12-19, so on two cores, with an empty cache. The estimates are the plan's, and the plan's total also counts parts that are not built yet (sweep checks, MTBF, CharLib and supply-sweep samples).
+CI runs `bash .ci/run` on a fresh clone. These times were measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit a6c9896 on 2026-12-20, with an empty HOME and an empty cache, so on two cores. The estimates are the plan's, and its total also counts parts that are not built yet (sweep checks, MTBF, CharLib and supply-sweep samples).
 
 | Step | Measured on two cores | Plan's estimate |
 |---|---|---|
-| Python environment and packages | 69 s | 3 min |
-| extraction of the two netlists | 5 s | 1 min (six netlists) |
-| sky130_fd_sc_hd__dfxtp_1 complete | 463 s | 3 min |
-| sg13g2_dfrbp_1 metastability attributes | 106 s | 3 min |
-| own checks of both libraries, with the convergence run | 151 s | 4 min |
-| tests | 80 s | not estimated |
-| two sign-off runs, with the two faults | 495 s | 15 min |
-| total | 1370 s (23 min) | 44 min against a 60 min limit |
+| Python environment and packages | 27 s | 3 min |
+| extraction of the two netlists | 2 s | 1 min (six netlists) |
+| sky130_fd_sc_hd__dfxtp_1 complete | 193 s | 3 min |
+| sg13g2_dfrbp_1 metastability attributes | 41 s | 3 min |
+| own checks of both libraries, with the convergence run | 65 s | 4 min |
+| tests (`make test`) | 100 s | not estimated |
+| two sign-off runs, with the two faults | 218 s | 15 min |
+| total | 646 s (11 min) | 44 min against a 60 min limit |
 
-The complete dfxtp_1 run is the step the plan underestimated. Its 36 setup and hold searches run 19 transients each, and the searches at 1500 ps slews simulate about 17 ns at a 5 ps step.
+The same steps took 1370 s at commit 59b89b0 on 2026-12-19, on another host. The complete dfxtp_1 run is still the largest step besides the faults. Its 36 setup and hold searches run 19 transients each, and the searches at 1500 ps slews simulate about 17 ns at a 5 ps step.
