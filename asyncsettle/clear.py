@@ -80,6 +80,8 @@ class Bench:
 
 def deck(cell, corner, bench, mode, times, control, title):
     """A clear bench: mode 'pulse' stores a one and pulses the clear, 'release' ends a clear near a clock edge."""
+    if cell.decision_edge != "rise":
+        raise ClearError(f"{cell.name}: clear benches are built for rising-edge flip-flops only")
     netlist, ports = decks.prepare(cell)
     pin, active_low = clear_pin(cell)
     asserted, released = ("0", "{vdd}") if active_low else ("{vdd}", "0")
@@ -96,30 +98,18 @@ def deck(cell, corner, bench, mode, times, control, title):
         clock = ["0 0", "{tedge - cramp/2} 0", "{tedge + cramp/2} {vdd}"]
         data = ["0 {vdd}"]
         clear = [f"0 {asserted}", f"{{trelease - rramp/2}} {asserted}", f"{{trelease + rramp/2}} {released}"]
-    if cell.decision_edge != "rise":
-        raise ClearError(f"{cell.name}: clear benches are built for rising-edge flip-flops only")
-
     held = {name: level for name, level in cell.held.items() if name != pin}
-    supplies = [f"v{node(name)} {node(name)} 0 {{{level}}}" if level != "0" else f"v{node(name)} {node(name)} 0 0"
-                for name, level in cell.kit.power_pins.items()]
-    supplies += [f"vheld_{node(name)} {node(name)} 0 {{{level}}}" if level != "0" else f"vheld_{node(name)} {node(name)} 0 0"
-                 for name, level in held.items()]
-    loads = [f"cload_{node(name)} {node(name)} 0 {{cl}}" for name in cell.outputs]
-    marks = [f"bmark_{node(name)} mark_{node(name)} 0 v=(time < 5p) ? (vdd - v({node(name)})) : v({node(name)})"
-             for name in cell.outputs]
     return decks.template("clear.sp").substitute(
         title=title, header="\n".join(cell.kit.header(corner)), reltol=number(bench.tolerance.reltol),
         netlist=netlist.strip(), store=number(store), side=number(side), tedge=number(edge), load=number(bench.load),
         clock_ramp=number(bench.clock_ramp), data_ramp=number(bench.data_ramp), clear_ramp=number(bench.clear_ramp),
-        asserted=asserted.strip("{}"), released=released.strip("{}"), supplies="\n".join(supplies),
-        clock_node=node(cell.clock), clock_pwl=" ".join(clock), data_node=node(cell.data), data_pwl=" ".join(data),
-        clear_node=node(pin), clear_pwl=" ".join(clear), ports=" ".join(node(name) for name in ports), cell=cell.name,
-        loads="\n".join(loads), marks="\n".join(marks), control=control)
+        asserted=asserted.strip("{}"), released=released.strip("{}"), clock_node=node(cell.clock),
+        clock_pwl=" ".join(clock), data_node=node(cell.data), data_pwl=" ".join(data), clear_node=node(pin),
+        clear_pwl=" ".join(clear), cell=cell.name, control=control, **decks.bench_lines(cell, ports, held))
 
 
 def transient(bench, stop):
-    step = bench.tolerance.max_step
-    return f"tran {number(step)} {number(stop + 0.37 * step)} 0 {number(step)}"
+    return decks.tran_line(bench.tolerance, stop)
 
 
 def slowest(states):

@@ -78,6 +78,20 @@ class Setting:
         return first_rise, first_fall, edge, edge + self.window
 
 
+def bench_lines(cell, ports, held):
+    """Supplies, held inputs, port list, output loads and crossing marks of a bench."""
+    def source(name, pin, level):
+        return f"{name} {node(pin)} 0 {{{level}}}" if level != "0" else f"{name} {node(pin)} 0 0"
+
+    supplies = [source(f"v{node(pin)}", pin, level) for pin, level in cell.kit.power_pins.items()]
+    supplies += [source(f"vheld_{node(pin)}", pin, level) for pin, level in held.items()]
+    loads = [f"cload_{node(pin)} {node(pin)} 0 {{cl}}" for pin in cell.outputs]
+    marks = [f"bmark_{node(pin)} mark_{node(pin)} 0 v=(time < 5p) ? (vdd - v({node(pin)})) : v({node(pin)})"
+             for pin in cell.outputs]
+    return {"supplies": "\n".join(supplies), "ports": " ".join(node(pin) for pin in ports),
+            "loads": "\n".join(loads), "marks": "\n".join(marks)}
+
+
 def flop_deck(cell, corner, setting, control, title, netlist=None):
     """A flip-flop bench whose control section runs the given points, on the prepared netlist unless one is given."""
     netlist, ports = netlist or prepare(cell)
@@ -88,30 +102,23 @@ def flop_deck(cell, corner, setting, control, title, netlist=None):
     points = [(0, low), (first_rise - setting.clock_ramp / 2, low), (first_rise + setting.clock_ramp / 2, high),
               (first_fall - setting.clock_ramp / 2, high), (first_fall + setting.clock_ramp / 2, low),
               (edge - setting.clock_ramp / 2, low), (edge + setting.clock_ramp / 2, high)]
-    supplies = [f"v{node(pin)} {node(pin)} 0 {{{level}}}" if level != "0" else f"v{node(pin)} {node(pin)} 0 0"
-                for pin, level in cell.kit.power_pins.items()]
-    supplies += [f"vheld_{node(pin)} {node(pin)} 0 {{{level}}}" if level != "0" else f"vheld_{node(pin)} {node(pin)} 0 0"
-                 for pin, level in cell.held.items()]
-    loads = [f"cload_{node(pin)} {node(pin)} 0 {{cl}}" for pin in cell.outputs]
-    marks = [f"bmark_{node(pin)} mark_{node(pin)} 0 v=(time < 5p) ? (vdd - v({node(pin)})) : v({node(pin)})"
-             for pin in cell.outputs]
-    mapping = {pin: node(pin) for pin in ports}
-    for pin, level in cell.kit.power_pins.items():
-        mapping[pin] = node(pin)
     return template("flop.sp").substitute(
         title=title, header="\n".join(cell.kit.header(corner)),
         reltol=number(setting.tolerance.reltol), netlist=netlist.strip(),
         tedge=number(edge), clock_ramp=number(setting.clock_ramp), data_ramp=number(setting.data_ramp),
-        load=number(setting.load), supplies="\n".join(supplies), clock_node=node(cell.clock),
+        load=number(setting.load), clock_node=node(cell.clock),
         clock_pwl=" ".join(f"{number(time)} {level}" for time, level in points), data_node=node(cell.data),
-        ports=" ".join(mapping[pin] for pin in ports), cell=cell.name, loads="\n".join(loads), marks="\n".join(marks),
-        control=control)
+        cell=cell.name, control=control, **bench_lines(cell, ports, cell.held))
 
 
 def transient(setting):
     """The tran line and the end of the window, at which levels are read."""
     *_, stop = setting.times()
-    step = setting.tolerance.max_step
+    return tran_line(setting.tolerance, stop), stop
+
+
+def tran_line(tolerance, stop):
     # Stop an odd fraction of a step past the window, because a stop time on a whole number of maximum
     # steps can end the run with a time step too small at its last point.
-    return f"tran {number(step)} {number(stop + 0.37 * step)} 0 {number(step)}", stop
+    step = tolerance.max_step
+    return f"tran {number(step)} {number(stop + 0.37 * step)} 0 {number(step)}"
