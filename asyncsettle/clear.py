@@ -38,7 +38,11 @@ def has_clear(cell):
 
 def output_sense(cell, pin):
     """+1 for an output that follows the stored bit, -1 for its complement."""
-    return -1 if cell.liberty["functions"][pin].endswith("N") else 1
+    stored, complement = cell.liberty["variables"]
+    function = cell.liberty["functions"][pin]
+    if function not in (stored, complement):
+        raise ClearError(f"{cell.name} {pin}: the function {function!r} is neither {stored} nor {complement}")
+    return 1 if function == stored else -1
 
 
 @dataclass

@@ -55,6 +55,15 @@ def test_garbled_clear_function_is_refused(cell):
         clear.clear_pin(missing)
 
 
+def test_output_sense_follows_the_storage_variables(cell):
+    print("clear: Q follows the stored bit, Q_N its complement, and any other function is refused")
+    assert clear.output_sense(cell[0], "Q") == 1
+    assert clear.output_sense(cell[0], "Q_N") == -1
+    garbled = dataclasses.replace(cell[0], liberty={**cell[0].liberty, "functions": {"Q": "IQ", "Q_N": "!D"}})
+    with pytest.raises(clear.ClearError):
+        clear.output_sense(garbled, "Q_N")
+
+
 # Slowest side state
 
 def test_slowest_in_either_order():

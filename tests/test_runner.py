@@ -133,10 +133,12 @@ def test_stopping_the_main_process_ends_every_worker(stop, tmp_path, extracted):
     log = tmp_path / "log"
     environment = dict(os.environ, **{runner.WORKERS: "2"})
     environment.pop(runner.FRESH, None)
+    # Give the command a default SIGINT, because a shell starts a background job with SIGINT ignored
     with open(log, "w") as output:
         main = subprocess.Popen([sys.executable, "-m", "asyncsettle", "characterise", CELL, "--fresh",
                                  "--out", str(tmp_path / "lib")], cwd=ROOT, env=environment,
-                                stdout=output, stderr=subprocess.STDOUT)
+                                stdout=output, stderr=subprocess.STDOUT,
+                                preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     try:
         # Wait for the pool, after the normal delays that run in the main process
         for _ in range(POLLS):
