@@ -45,6 +45,14 @@ def output_sense(cell, pin):
     return 1 if function == stored else -1
 
 
+def fitted_node(cell):
+    """The node of the fitted output, which the recovery and pulse-width searches watch as the stored bit."""
+    pin = cell.fitted[0]
+    if output_sense(cell, pin) < 0:
+        raise ClearError(f"{cell.name}: the fitted output {pin} is the complement of the stored bit")
+    return node(pin)
+
+
 @dataclass
 class Bench:
     """Ramps, load and times of one clear bench."""
@@ -174,7 +182,7 @@ def release_control(cell, corner, bench, kind, times):
     """Bisection of the clear release against the clock edge, in one control loop."""
     edge, stop = times
     tran = transient(bench, stop)
-    pin = node(cell.fitted[0])
+    pin = fitted_node(cell)
     vmid = number(corner.vdd / 2)
     lead = nldm.lead(bench.clock_slew, bench.clear_slew)
     early = EARLY_RELEASE + bench.clear_ramp / 2 + bench.clock_ramp / 2
@@ -223,7 +231,7 @@ def release(cell, corner, kind, clock_slew, clear_slew, tolerance=decks.PRODUCTI
 def width_control(cell, corner, bench, times, side_state):
     _, _, edge, stop = times
     tran = transient(bench, stop)
-    pin = node(cell.fitted[0])
+    pin = fitted_node(cell)
     vmid = number(corner.vdd / 2)
     normal = NORMAL_WIDTH + bench.clear_ramp
     level_time = number(stop - 1e-13)

@@ -64,6 +64,13 @@ def test_output_sense_follows_the_storage_variables(cell):
         clear.output_sense(garbled, "Q_N")
 
 
+def test_searches_watch_the_true_output(cell):
+    print("clear: the searches watch Q, and a cell fitted on its complement is refused")
+    assert clear.fitted_node(cell[0]) == "q"
+    with pytest.raises(clear.ClearError):
+        clear.fitted_node(dataclasses.replace(cell[0], fitted=("Q_N",)))
+
+
 # Slowest side state
 
 def test_slowest_in_either_order():
