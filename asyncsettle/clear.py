@@ -223,7 +223,7 @@ def release(cell, corner, kind, clock_slew, clear_slew, tolerance=decks.PRODUCTI
     control = release_control(cell, corner, bench, kind, times)
     text = deck(cell, corner, bench, "release", times, control,
                 f"{kind} of {cell.name}, clock slew {clock_slew * 1e12:.4g} ps, clear slew {clear_slew * 1e12:.4g} ps")
-    return _bisected(runner.run(cell.kit, text, f"{cell.name}-{kind}"), cell, kind)
+    return nldm.bisected(runner.run(cell.kit, text, f"{cell.name}-{kind}"), f"{cell.name} {kind}")
 
 
 # Pulse width
@@ -259,17 +259,7 @@ def pulse_width(cell, corner, clear_slew, side_state, tolerance=decks.PRODUCTION
     state = "".join(map(str, side_state))
     text = deck(cell, corner, bench, "pulse", times, control,
                 f"clear pulse width of {cell.name}, CLK and D {state}, clear slew {clear_slew * 1e12:.4g} ps")
-    return _bisected(runner.run(cell.kit, text, f"{cell.name}-width-{state}"), cell, "pulse width")
-
-
-def _bisected(log, cell, kind):
-    found = [record for record in runner.records(log) if record["label"] == "constraint"]
-    if len(found) != 1:
-        raise ClearError(f"{cell.name} {kind}: the deck printed no result")
-    record = found[0]
-    if record["fault"]:
-        raise ClearError(f"{cell.name} {kind}: the search bracket ends gave outcomes {record['oklo']:g} and {record['okhi']:g}")
-    return 0.5 * (record["lo"] + record["hi"])
+    return nldm.bisected(runner.run(cell.kit, text, f"{cell.name}-width-{state}"), f"{cell.name} pulse width")
 
 
 def constraint_tables(cell, corner, slews=nldm.CONSTRAINT_SLEWS):

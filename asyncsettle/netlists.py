@@ -45,13 +45,10 @@ def read_subcircuit(path, name):
 
 
 def ensure(chosen):
-    """Extract the missing netlists of the chosen cells, after checking that signoff is there to do it."""
-    missing = [cell for cell in chosen if not extracted_path(cell).is_file()]
-    if missing and not shutil.which("signoff"):
-        names = ", ".join(cell.name for cell in missing)
-        raise SignoffMissing(f"signoff is not on PATH, and it must extract {names} into {EXTRACTED}")
-    for cell in missing:
-        extract(cell)
+    """Extract the missing netlists of the chosen cells."""
+    for cell in chosen:
+        if not extracted_path(cell).is_file():
+            extract(cell)
 
 
 # Keep prepare last in this file, because tests/faults/long_master_latch.patch edits its final line

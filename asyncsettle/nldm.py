@@ -238,15 +238,18 @@ def constraint(cell, corner, kind, edge, clock_slew, data_slew, tolerance=decks.
     control = constraint_control(cell, corner, setting, kind, edge)
     deck = decks.flop_deck(cell, corner, setting, control,
                            f"{kind} of {cell.name}, data {edge}, clock slew {clock_slew * 1e12:.4g} ps, data slew {data_slew * 1e12:.4g} ps")
-    found = [record for record in runner.records(runner.run(cell.kit, deck, f"{cell.name}-{kind}-{edge}"))
-             if record["label"] == "constraint"]
+    return bisected(runner.run(cell.kit, deck, f"{cell.name}-{kind}-{edge}"), f"{cell.name} {kind} {edge}")
+
+
+def bisected(log, what):
+    """The midpoint of the final bracket of a constraint.control search."""
+    found = [record for record in runner.records(log) if record["label"] == "constraint"]
     if len(found) != 1:
-        raise TableError(f"{cell.name} {kind} {edge}: the constraint deck printed no result")
+        raise TableError(f"{what}: the constraint deck printed no result")
     record = found[0]
     if record["fault"]:
-        raise TableError(f"{cell.name} {kind} {edge}: the search bracket ends gave outcomes {record['oklo']:g} and {record['okhi']:g}")
-    boundary = 0.5 * (record["lo"] + record["hi"])
-    return boundary
+        raise TableError(f"{what}: the search bracket ends gave outcomes {record['oklo']:g} and {record['okhi']:g}")
+    return 0.5 * (record["lo"] + record["hi"])
 
 
 def constraint_tables(cell, corner, slews=CONSTRAINT_SLEWS):
