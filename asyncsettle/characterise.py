@@ -19,8 +19,8 @@ def library_path(cell, corner, folder=LIBRARY):
     return Path(folder) / cell.short_kit / f"{cell.name}__{corner.name}.lib"
 
 
-def _edge_job(cell, corner, edge, td):
-    return direct.characterise_edge(cell, corner, edge, td, td / 2)
+def _edge_job(cell, corner, edge, normal):
+    return direct.characterise_edge(cell, corner, edge, normal, normal.at_band / 2)
 
 
 def metastability(cell, corner):
@@ -41,7 +41,9 @@ def attributes(results):
         found |= {f"metastability_tau_{edge}": result.tau, f"metastability_tw_{edge}": result.tw,
                   f"metastability_balance_{edge}": result.s0, f"metastability_td_{edge}": result.td,
                   f"metastability_side_{edge}": float(result.side), f"metastability_window_{edge}": result.window,
-                  f"metastability_fit_low_{edge}": result.fit_low, f"metastability_fit_high_{edge}": result.fit_high}
+                  f"metastability_fit_low_{edge}": result.fit_low, f"metastability_fit_high_{edge}": result.fit_high,
+                  f"metastability_td_50_{edge}": result.td_50, f"metastability_tau_50_{edge}": result.tau_50,
+                  f"metastability_tw_50_{edge}": result.tw_50, f"metastability_band_offset_{edge}": result.band_offset}
     return found
 
 
@@ -107,8 +109,10 @@ def attribute_note(cell):
     outputs = " and ".join(cell.outputs)
     return (f"Metastability attributes measured with clock and data ramps of {clock_slew * 1e12:g} ps and "
             f"{data_slew * 1e12:g} ps slew and {load * 1e15:g} fF on each output ({outputs}). "
-            f"Every table loads each output with its index load. metastability_side is unitless, "
-            f"+1 where the late side of the balance point is the capture side.")
+            f"Every table loads each output with its index load. tau, Tw and td read each run where the output "
+            f"last leaves the band between 10 % and 90 % of the supply, and the _50 attributes read the same runs "
+            f"at 50 % for comparison. band_offset is the band reading less the 50 % reading over the fitted runs. "
+            f"metastability_side is unitless, +1 where the late side of the balance point is the capture side.")
 
 
 def model(cell, corner, results, pins, arcs, command):
@@ -130,8 +134,12 @@ def run(cell_name, corner_name=None, folder=BUILT, reuse_tables=None, command="a
     corner = cell.kit.corner(corner_name or next(iter(cell.kit.corners)))
     results = metastability(cell, corner)
     for edge, result in results.items():
-        runner.progress(f"{cell.name} {edge}: td {result.td * 1e12:.2f} ps, s0 {result.s0 * 1e12:.4f} ps, "
-                        f"tau {result.tau * 1e12:.2f} ps, Tw {result.tw * 1e12:.3f} ps, late side {result.side:+d}")
+        early = (f"{result.tw_early * 1e12:.3f} ps" if result.tw_early is not None
+                 else "none (fewer than three early runs leave the band and return after td)")
+        runner.progress(f"{cell.name} {edge}: at the band td {result.td * 1e12:.2f} ps, tau {result.tau * 1e12:.2f} ps, "
+                        f"Tw {result.tw * 1e12:.3f} ps; at 50 % td {result.td_50 * 1e12:.2f} ps, "
+                        f"tau {result.tau_50 * 1e12:.2f} ps, Tw {result.tw_50 * 1e12:.3f} ps; s0 {result.s0 * 1e12:.4f} ps, "
+                        f"late side {result.side:+d}, early window {early}")
     if reuse_tables:
         runner.progress(f"{cell.name}: tables and capacitances taken from {reuse_tables}")
         pins, arcs = tables_from(reuse_tables)

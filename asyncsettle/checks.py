@@ -12,7 +12,8 @@ from . import cells, decks, direct, kits, limits, liberty, netlists, runner
 from .cells import ROOT
 from .decks import Setting, number
 
-EDGE_KEYS = ("tau", "tw", "balance", "td", "side", "window", "fit_low", "fit_high")
+EDGE_KEYS = ("tau", "tw", "balance", "td", "side", "window", "fit_low", "fit_high", "td_50", "tau_50", "tw_50",
+             "band_offset")
 POINT_KEYS = ("clock_slew", "data_slew", "load")
 
 
@@ -96,15 +97,14 @@ def _cell_and_netlist(name):
 
 
 def playback(cell, corner, point, model, edge, offsets, netlist, tolerance=decks.PRODUCTION):
-    """(captured, delay) at data offsets s0 + dt, for signed dt, on the bench of the characterisation."""
+    """Reading of the fitted output at data offsets s0 + dt, for signed dt, on the bench of the characterisation."""
     clock_slew, data_slew, load = point
     setting = Setting(clock_slew, data_slew, load, direct.BRACKET[1], model["window"], tolerance)
     points = [(f"{offset!r}", {"sc": number(model["balance"]), "sk": "0", "fq": "0", "dt": number(offset),
                                **direct.data_levels(corner, edge)}) for offset in offsets]
     records, edge_time = direct.run_points(cell, corner, setting, points, f"{cell.name}-check-{edge}",
                                            f"playback of {cell.name}, data {edge}", netlist)
-    pin = cell.fitted[0]
-    return [(direct.captured(record, pin, corner, edge), direct.delay(record, pin, edge_time)) for record in records]
+    return [direct.read(record, cell.fitted[0], corner.vdd, edge_time) for record in records]
 
 
 def check_edge(cell, corner, point, model, edge, netlist, table):
@@ -115,14 +115,16 @@ def check_edge(cell, corner, point, model, edge, netlist, table):
     results = playback(cell, corner, point, model, edge, [side * offset for offset in offsets] + [step, -step], netlist)
     *unseen, above, below = results
     measured = []
-    for offset, (was_captured, value) in zip(offsets, unseen):
-        if value is None or was_captured != (side > 0):
-            raise CheckError(f"{cell.name} {edge}: unseen point dt = {offset:.3g} s gave no late crossing")
-        measured.append((offset, value))
+    for offset, reading in zip(offsets, unseen):
+        what = f"{cell.name} {edge}: unseen point dt = {side * offset:.3g} s"
+        if reading.at_band is None or direct.captured(reading, edge, what) != (side > 0):
+            raise CheckError(f"{what} gave no late band exit")
+        measured.append((offset, reading.at_band))
     inside = measured[1:-1]
     figures = {
         "unseen_ratio": unseen_ratio(model, measured, table),
-        "captures_above": above[0], "captures_below": below[0],
+        "captures_above": direct.captured(above, edge, f"{cell.name} {edge}: s0 + {step * 1e12:g} ps"),
+        "captures_below": direct.captured(below, edge, f"{cell.name} {edge}: s0 - {step * 1e12:g} ps"),
         "tw_refit": refit_window(model["td"], measured),
         "tau_hand": hand_tau(inside[0], inside[-1]),
     }
@@ -143,8 +145,8 @@ def verdicts(figures, table):
 
 def convergence(cell, corner, model, edge, table):
     """s0 and tau of one edge again at tight tolerances."""
-    td = direct.normal_delays(cell, corner)[edge]
-    result = direct.characterise_edge(cell, corner, edge, td, model["tau"], tolerance=decks.TIGHT)
+    normal = direct.normal_delays(cell, corner)[edge]
+    result = direct.characterise_edge(cell, corner, edge, normal, model["tau"], tolerance=decks.TIGHT)
     figures = {"s0_tight": result.s0, "tau_tight": result.tau,
                "s0_difference": abs(result.s0 - model["balance"]),
                "tau_difference_pct": 100 * abs(result.tau / model["tau"] - 1)}
@@ -159,7 +161,8 @@ def convergence_verdicts(figures, table):
 
 # Report
 
-COLUMNS = ("cell", "corner", "edge", "td_ps", "s0_ps", "tau_ps", "tw_ps", "late_side", "fit_low_s", "fit_high_s",
+COLUMNS = ("cell", "corner", "edge", "td_50_ps", "td_band_ps", "tau_50_ps", "tau_band_ps", "tw_50_ps", "tw_band_ps",
+           "c_ps", "c_prime_ps", "s0_ps", "late_side", "fit_low_s", "fit_high_s",
            "worst_unseen_ratio", "captures_at_s0_plus_1ps", "captures_at_s0_minus_1ps", "tw_refit_ps",
            "tw_difference_ps", "tau_hand_ps", "tau_hand_difference_pct", "s0_tight_ps", "tau_tight_ps", "verdict")
 EDGE_ORDER = {edge: at for at, edge in enumerate(direct.EDGES)}
@@ -195,11 +198,15 @@ class Library:
 
 
 def run_name(command):
+    """The report's first line: command, date and commit, marked where the tracked sources differ from it."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "asyncsettle", "cells"],
+                                 cwd=ROOT, capture_output=True, text=True).stdout.strip()
     except OSError:
-        commit = ""
-    return f"# made by '{command}' on {datetime.date.today().isoformat()} at commit {commit or 'none'}"
+        commit, changed = "", ""
+    state = " with uncommitted changes to the sources" if commit and changed else ""
+    return f"# made by '{command}' on {datetime.date.today().isoformat()} at commit {commit or 'none'}{state}"
 
 
 def guess(path):
@@ -233,8 +240,11 @@ def read_library(path):
 def row(library, edge, model, figures, verdict):
     found = {"cell": library.name, "corner": library.corner_name, "edge": edge, "verdict": verdict}
     if model:
-        found |= {"td_ps": model["td"] * 1e12, "s0_ps": model["balance"] * 1e12, "tau_ps": model["tau"] * 1e12,
-                  "tw_ps": model["tw"] * 1e12, "late_side": int(model["side"]), "fit_low_s": model["fit_low"],
+        found |= {"td_50_ps": model["td_50"] * 1e12, "td_band_ps": model["td"] * 1e12,
+                  "tau_50_ps": model["tau_50"] * 1e12, "tau_band_ps": model["tau"] * 1e12,
+                  "tw_50_ps": model["tw_50"] * 1e12, "tw_band_ps": model["tw"] * 1e12,
+                  "c_ps": model["band_offset"] * 1e12, "c_prime_ps": (model["td"] - model["td_50"]) * 1e12,
+                  "s0_ps": model["balance"] * 1e12, "late_side": int(model["side"]), "fit_low_s": model["fit_low"],
                   "fit_high_s": model["fit_high"]}
     if figures:
         found |= {"worst_unseen_ratio": figures["unseen_ratio"], "captures_at_s0_plus_1ps": int(figures["captures_above"]),

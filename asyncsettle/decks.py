@@ -86,10 +86,16 @@ def bench_lines(cell, ports, held):
     supplies = [source(f"v{node(pin)}", pin, level) for pin, level in cell.kit.power_pins.items()]
     supplies += [source(f"vheld_{node(pin)}", pin, level) for pin, level in held.items()]
     loads = [f"cload_{node(pin)} {node(pin)} 0 {{cl}}" for pin in cell.outputs]
-    marks = [f"bmark_{node(pin)} mark_{node(pin)} 0 v=(time < 5p) ? (vdd - v({node(pin)})) : v({node(pin)})"
-             for pin in cell.outputs]
     return {"supplies": "\n".join(supplies), "ports": " ".join(node(pin) for pin in ports),
-            "loads": "\n".join(loads), "marks": "\n".join(marks)}
+            "loads": "\n".join(loads), "marks": "\n".join(mark_line(pin) for pin in cell.outputs)}
+
+
+def mark_line(pin):
+    """A copy of the output led by a step from the supply to ground, so that a last-crossing measure always finds one.
+
+    The step crosses every level, so an output that starts inside the band still has a crossing of both band edges.
+    """
+    return f"bmark_{node(pin)} mark_{node(pin)} 0 v=(time < 2p) ? vdd : ((time < 4p) ? 0 : v({node(pin)}))"
 
 
 def flop_deck(cell, corner, setting, control, title, netlist=None):

@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass, field, asdict
+from typing import Optional
 
 import numpy as np
 
@@ -19,6 +20,10 @@ GRID_PER_DECADE = 8
 GRID_DECADES = (-15, -11)
 WINDOW_TAUS = 14
 WINDOW_RETRIES = 2
+
+# Edges of the band between the output's two levels, as shares of the supply, and the level each data edge stores
+BAND = (0.1, 0.9)
+NEW_LEVEL = {"rise": "high", "fall": "low"}
 
 
 class MethodError(RuntimeError):
@@ -45,6 +50,26 @@ class Balance:
         return (self.count_high - self.count_low) * self.quantum
 
 
+@dataclass(frozen=True)
+class Reading:
+    """One output of one run: its level at the window's end, its last 50 % crossing and its last exit from the band.
+
+    Times count from the decision edge and are None where the output did not cross after it. ends is "high" or
+    "low" where the output settled beyond the band, and "inside" where it is still in the band at the window's end.
+    """
+    level: float
+    at_50: Optional[float]
+    at_band: Optional[float]
+    ends: str
+
+
+@dataclass(frozen=True)
+class Normal:
+    """The normal delay of one edge, read at 50 % and at the band."""
+    at_50: float
+    at_band: float
+
+
 @dataclass
 class EdgeResult:
     edge: str
@@ -56,6 +81,11 @@ class EdgeResult:
     fit_low: float
     fit_high: float
     worst_residual: float
+    td_50: float = math.nan
+    tau_50: float = math.nan
+    tw_50: float = math.nan
+    band_offset: float = math.nan
+    tw_early: Optional[float] = None
     grid: list = field(default_factory=list)
     balance: dict = field(default_factory=dict)
     window: float = 0.0
@@ -86,23 +116,53 @@ def predicted(td, tau, tw, offset):
     return td + tau * math.log(tw / offset)
 
 
-def _vmid(corner):
-    return corner.vdd / 2
+def reading_measures(pins, stop, vdd):
+    """Measures of each output's level at the window's end and its last crossings of 50 %, 10 % and 90 %."""
+    lines, names = [], []
+    for pin in pins:
+        name = node(pin)
+        lines.append(f"meas tran end_{name} find v({name}) at={number(stop - 1e-13)}")
+        for label, share in (("mid", 0.5), ("low", BAND[0]), ("high", BAND[1])):
+            lines.append(f"meas tran {label}_{name} when v(mark_{name})={number(vdd * share)} cross=last")
+        names += [f"{label}_{name}" for label in ("end", "mid", "low", "high")]
+    return lines, " ".join(names)
 
 
-def _measures(cell, stop, corner):
-    lines = []
-    for pin in cell.outputs:
-        lines.append(f"meas tran end_{node(pin)} find v({node(pin)}) at={number(stop - 1e-13)}")
-        lines.append(f"meas tran last_{node(pin)} when v(mark_{node(pin)})={number(_vmid(corner))} cross=last")
-    names = " ".join(f"end_{node(pin)} last_{node(pin)}" for pin in cell.outputs)
-    return lines, names
+def read(record, pin, vdd, edge_time):
+    """The reading of one output from a printed record, the band exit taken where the output ends."""
+    name = node(pin)
+    missing = [f"{label}_{name}" for label in ("end", "mid", "low", "high") if f"{label}_{name}" not in record]
+    if missing:
+        raise runner.SimulationError(f"record {record.get('label', '')!r} lacks {', '.join(missing)}")
+
+    def after(label):
+        value = record[f"{label}_{name}"]
+        return value - edge_time if value > edge_time else None
+
+    level = record[f"end_{name}"]
+    if level >= BAND[1] * vdd:
+        ends, exit_time = "high", after("high")
+    elif level <= BAND[0] * vdd:
+        ends, exit_time = "low", after("low")
+    else:
+        ends, exit_time = "inside", None
+    return Reading(level, after("mid"), exit_time, ends)
+
+
+def captured(reading, edge, what):
+    """Whether the output settled beyond the band at the level the data edge stores.
+
+    An output still inside the band at the window's end is neither, so the run fails.
+    """
+    if reading.ends == "inside":
+        raise MethodError(f"{what}: the output is still inside the band at the window's end, at {reading.level:.4g} V")
+    return reading.ends == NEW_LEVEL[edge]
 
 
 def points_control(cell, corner, setting, points):
     """Control lines that run each point (label, parameters) and print its settled levels and last crossings."""
     tran, stop = decks.transient(setting)
-    measures, names = _measures(cell, stop, corner)
+    measures, names = reading_measures(cell.outputs, stop, corner.vdd)
     lines = []
     for label, parameters in points:
         lines += [f"alterparam {name} = {value}" for name, value in parameters.items()]
@@ -124,20 +184,8 @@ def data_levels(corner, edge):
     return {"v0": number(0.0 if edge == "rise" else corner.vdd), "v1": number(corner.vdd if edge == "rise" else 0.0)}
 
 
-def captured(record, pin, corner, edge):
-    """Whether the output settled at the new level, judged at the end of the window."""
-    level = record[f"end_{node(pin)}"]
-    return level > _vmid(corner) if edge == "rise" else level < _vmid(corner)
-
-
-def delay(record, pin, edge_time):
-    """Last 50 % crossing after the decision edge, or None where the output never crossed."""
-    last = record[f"last_{node(pin)}"]
-    return last - edge_time if last > edge_time else None
-
-
 def normal_delays(cell, corner, slews=None, window=3e-9):
-    """td of each edge, data 1 ns before the decision edge."""
+    """td of each edge at 50 % and at the band, data 1 ns before the decision edge."""
     clock_slew, data_slew, load = slews or limits.point()
     setting = Setting(clock_slew, data_slew, load, NORMAL_OFFSET, window)
     points = [(edge, {"sc": number(NORMAL_OFFSET), "sk": "0", "fq": "0", "dt": "0", **data_levels(corner, edge)})
@@ -145,10 +193,11 @@ def normal_delays(cell, corner, slews=None, window=3e-9):
     found, edge_time = run_points(cell, corner, setting, points, f"{cell.name}-td", f"normal clock-to-Q of {cell.name}")
     result = {}
     for record, edge in zip(found, EDGES):
-        pin = cell.fitted[0]
-        if not captured(record, pin, corner, edge) or delay(record, pin, edge_time) is None:
-            raise MethodError(f"{cell.name} {edge}: the output did not switch with data {NORMAL_OFFSET * 1e9:g} ns ahead")
-        result[edge] = delay(record, pin, edge_time)
+        what = f"{cell.name} {edge}, data {NORMAL_OFFSET * 1e9:g} ns ahead"
+        reading = read(record, cell.fitted[0], corner.vdd, edge_time)
+        if not captured(reading, edge, what) or reading.at_50 is None or reading.at_band is None:
+            raise MethodError(f"{what}: the output did not switch")
+        result[edge] = Normal(reading.at_50, reading.at_band)
     return result
 
 
@@ -158,7 +207,7 @@ def _run_block(cell, corner, setting, edge):
     sense = 1 if edge == "rise" else -1
     return "\n".join([
         "reset", tran, f"meas tran settled find v({pin}) at={number(stop - 1e-13)}",
-        f"let const.cap = ((settled - {number(_vmid(corner))}) * {sense}) gt 0",
+        f"let const.cap = ((settled - {number(corner.vdd / 2)}) * {sense}) gt 0",
         "setplot const", "destroy all"])
 
 
@@ -204,14 +253,15 @@ def grid(cell, corner, edge, found, window, tolerance=decks.PRODUCTION):
     rows = []
     for (label, parameters), record in zip(points, records):
         side, offset = label.split()
-        pin = cell.fitted[0]
-        rows.append({"dt": int(side) * float(offset), "captured": captured(record, pin, corner, edge),
-                     "delay": delay(record, pin, edge_time)})
+        dt = int(side) * float(offset)
+        reading = read(record, cell.fitted[0], corner.vdd, edge_time)
+        rows.append({"dt": dt, "captured": captured(reading, edge, f"{cell.name} {edge} dt = {dt:.3g} s"),
+                     "delay": reading.at_band, "delay_50": reading.at_50})
     return rows
 
 
 def late_side(rows, edge, cell):
-    """The side of the balance point whose last crossing comes late, +1 for the capture side."""
+    """The side of the balance point whose band exit comes late, +1 for the capture side."""
     smallest = min(abs(row["dt"]) for row in rows)
     ends = {int(math.copysign(1, row["dt"])): row["delay"] for row in rows if abs(row["dt"]) == smallest}
     for side, row_delay in ends.items():
@@ -225,8 +275,11 @@ def late_side(rows, edge, cell):
     return max(late, key=lambda side: ends[side])
 
 
-def split_grid(rows, side, first_tw):
-    """Fitted points (even, dt up to Tw / 10) and unseen points (odd inside, and one beyond each end)."""
+def split_grid(rows, side, first_tw, key="delay"):
+    """Fitted points (even, dt up to Tw / 10) and unseen points (odd inside, and one beyond each end).
+
+    key names the reading, "delay" at the band or "delay_50" at 50 %.
+    """
     offsets = grid_offsets()
 
     # Cap the range one grid point short of the end, so that an unseen point always lies beyond it
@@ -242,16 +295,43 @@ def split_grid(rows, side, first_tw):
         chosen = []
         for at in sorted(indices):
             row = by_offset.get(round(offsets[at] / 1e-30))
-            if row is None or row["delay"] is None:
+            if row is None or row[key] is None:
                 raise MethodError(f"grid point dt = {offsets[at]:.3g} s has no crossing on the late side")
-            chosen.append((offsets[at], row["delay"]))
+            chosen.append((offsets[at], row[key]))
         return chosen
 
     return pick(fitted), pick(unseen)
 
 
-def characterise_edge(cell, corner, edge, td, tau_guess, tolerance=decks.PRODUCTION):
-    """Balance point, grid and fit of one edge, lengthening the window until it covers td + 14 tau."""
+def early_window(rows, side, offsets, tau, td):
+    """Window of the early side, or None where fewer than three of its runs leave the band and return after td.
+
+    Its times are fitted with the late side's tau fixed and referenced to the late side's td at the band,
+    because the output fails by being inside the band at one sampling time, whichever side the data fell on.
+    """
+    by_offset = {round(abs(row["dt"]) / 1e-30): row for row in rows if math.copysign(1, row["dt"]) == side}
+    times = []
+    for offset in offsets:
+        row = by_offset.get(round(offset / 1e-30))
+        if row is not None and row["delay"] is not None and row["delay"] > td:
+            times.append((offset, row["delay"]))
+    if len(times) < 3:
+        return None
+    intercept = float(np.mean([value + tau * math.log(offset) for offset, value in times]))
+    return window_of(intercept, td, tau)
+
+
+def band_offset(fitted_band, fitted_50):
+    """Median of the band reading less the 50 % reading over the fitted runs (c)."""
+    return float(np.median([band - mid for (_, band), (_, mid) in zip(fitted_band, fitted_50)]))
+
+
+def characterise_edge(cell, corner, edge, normal, tau_guess, tolerance=decks.PRODUCTION):
+    """Balance point, grid and fit of one edge, lengthening the window until it covers td + 14 tau.
+
+    The fit reads each run at the band, and the same runs are fitted again at 50 % for the report.
+    """
+    td = normal.at_band
     tau_estimate = tau_guess
     for attempt in range(WINDOW_RETRIES + 1):
         window = td + WINDOW_TAUS * tau_estimate
@@ -267,8 +347,13 @@ def characterise_edge(cell, corner, edge, td, tau_guess, tolerance=decks.PRODUCT
         tw = window_of(a, td, tau)
         residual = max(abs(value - (a - tau * math.log(offset))) for offset, value in fitted)
         if window >= td + WINDOW_TAUS * tau:
+            fitted_50, _ = split_grid(rows, side, first_tw, "delay_50")
+            a_50, tau_50 = fit(*zip(*fitted_50))
             return EdgeResult(edge=edge, td=td, s0=found.s0, tau=tau, tw=tw, side=side,
                               fit_low=fitted[0][0], fit_high=fitted[-1][0], worst_residual=residual,
+                              td_50=normal.at_50, tau_50=tau_50, tw_50=window_of(a_50, normal.at_50, tau_50),
+                              band_offset=band_offset(fitted, fitted_50),
+                              tw_early=early_window(rows, -side, [offset for offset, _ in fitted], tau, td),
                               grid=rows, balance=asdict(found) | {"width": found.width}, window=window)
         runner.progress(f"{cell.name} {edge}: window {window * 1e12:.0f} ps is short of td + {WINDOW_TAUS} tau, so it is lengthened")
         tau_estimate = 1.1 * tau

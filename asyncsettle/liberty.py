@@ -46,6 +46,7 @@ STORAGE_TEXTS = ("clocked_on", "next_state", "enable", "data_in", "clear", "pres
 ATTRIBUTE_UNITS = {
     "tau": "time", "tw": "time", "balance": "time", "td": "time", "window": "time", "fit_low": "time",
     "fit_high": "time", "clock_slew": "time", "data_slew": "time", "load": "capacitance", "side": "unitless",
+    "td_50": "time", "tau_50": "time", "tw_50": "time", "band_offset": "time",
 }
 
 PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}

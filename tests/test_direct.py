@@ -111,16 +111,25 @@ def test_short_window_is_lengthened_then_refused(monkeypatch):
 
     def fake_grid(cell, corner, edge, found, window, tolerance=None):
         offsets = direct.grid_offsets()
-        return [{"dt": offset, "captured": True, "delay": value} for offset, value in zip(offsets, synthetic(offsets))]
+        return [{"dt": offset, "captured": True, "delay": value, "delay_50": value - 20e-12}
+                for offset, value in zip(offsets, synthetic(offsets))]
 
     monkeypatch.setattr(direct, "balance", fake_balance)
     monkeypatch.setattr(direct, "grid", fake_grid)
-    result = direct.characterise_edge(_Named(), None, "rise", TD, 10e-12)
+    normal = direct.Normal(TD - 30e-12, TD)
+    result = direct.characterise_edge(_Named(), None, "rise", normal, 10e-12)
     assert len(windows) == 2 and windows[1] > windows[0]
     assert result.window >= TD + direct.WINDOW_TAUS * result.tau
     assert result.tau == pytest.approx(TAU, rel=1e-3)
+    assert result.tw == pytest.approx(TW, rel=1e-3)
+
+    # The 50 % reading sits 20 ps early and its td 30 ps early, so its window grows by exp(10 ps / tau)
+    assert result.td_50 == TD - 30e-12 and result.tau_50 == pytest.approx(TAU, rel=1e-3)
+    assert result.tw_50 == pytest.approx(TW * math.exp(10e-12 / TAU), rel=1e-3)
+    assert result.band_offset == pytest.approx(20e-12)
+    assert result.tw_early is None
 
     windows.clear()
     monkeypatch.setattr(direct, "WINDOW_RETRIES", 0)
     with pytest.raises(direct.MethodError):
-        direct.characterise_edge(_Named(), None, "rise", TD, 10e-12)
+        direct.characterise_edge(_Named(), None, "rise", normal, 10e-12)

@@ -60,7 +60,7 @@ def test_twelve_digit_offset_reaches_the_deck(cell):
 def test_fine_stage_steps_are_distinct(cell):
     print("simulation: the fine stage of the balance deck ends one quantum wide, below 1e-17 s")
     cell, corner = cell
-    td = direct.normal_delays(cell, corner)["rise"]
+    td = direct.normal_delays(cell, corner)["rise"].at_band
     found = direct.balance(cell, corner, "rise", td + direct.WINDOW_TAUS * td / 2)
     assert found.count_high - found.count_low == 1
     assert 0 < found.width < 1e-17
@@ -79,7 +79,7 @@ def test_setup_entry_at_tight_tolerances(cell, written):
 
 
 def test_td_against_the_delay_table(cell, written):
-    print("simulation: td of the metastability point against the written clock-to-Q table")
+    print("simulation: td at 50 % of the metastability point against the written clock-to-Q table")
     cell, corner = cell
     clock_slew, _, load = limits.point()
     arc = next(arc for arc in written["arcs"] if arc["timing_type"] == "rising_edge")
@@ -87,9 +87,60 @@ def test_td_against_the_delay_table(cell, written):
         table = arc["tables"][kind]
         stated = interpolation.bilinear(np.array(table["index_1"]), np.array(table["index_2"]),
                                         np.array(table["values"]), clock_slew, load)
-        td = written["attributes"][f"metastability_td_{edge}"]
-        print(f"  {edge}: td {td * 1e12:.2f} ps, table {stated * 1e12:.2f} ps")
+        td = written["attributes"][f"metastability_td_50_{edge}"]
+        print(f"  {edge}: td at 50 % {td * 1e12:.2f} ps, table {stated * 1e12:.2f} ps")
         assert abs(td - stated) <= max(0.05 * td, 2e-12)
+
+
+def crossings(cell, corner, setting, edge, runs, name):
+    """Last rising or falling crossings of 50 % and of the band edge on Q, measured with rise= and fall= and no mark."""
+    direction = "rise" if edge == "rise" else "fall"
+    band = 0.9 if edge == "rise" else 0.1
+    control = []
+    for label, parameters in runs:
+        control += [f"alterparam {key} = {value}" for key, value in {**parameters, **direct.data_levels(corner, edge)}.items()]
+        control += ["reset", decks.transient(setting)[0],
+                    f"meas tran half when v(q)={number(corner.vdd / 2)} {direction}=last",
+                    f"meas tran band when v(q)={number(band * corner.vdd)} {direction}=last",
+                    f'echo "@record {label}"', "print half band", 'echo "@end"', "destroy all"]
+    deck = decks.flop_deck(cell, corner, setting, "\n".join(control), f"second reading of {cell.name}, data {edge}")
+    edge_time = setting.times()[2]
+    return {record["label"]: (record["half"] - edge_time, record["band"] - edge_time)
+            for record in runner.records(runner.run(cell.kit, deck, name))}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_band_figures_against_a_second_simulation(cell, written, edge):
+    print(f"simulation: td at the band, c, c', and tau and Tw at 50 %, data {edge}, against a second reading")
+    cell, corner = cell
+    attributes = written["attributes"]
+    model = {key: attributes[f"metastability_{key}_{edge}"] for key in checks.EDGE_KEYS}
+    clock_slew, data_slew, load = limits.point()
+
+    # Normal capture, data 1 ns ahead
+    normal = Setting(clock_slew, data_slew, load, direct.NORMAL_OFFSET, 3e-9)
+    parameters = {"sc": number(direct.NORMAL_OFFSET), "sk": "0", "fq": "0", "dt": "0"}
+    half, band = crossings(cell, corner, normal, edge, [("normal", parameters)], f"second-normal-{edge}")["normal"]
+    print(f"  normal: 50 % {half * 1e12:.2f} ps, band {band * 1e12:.2f} ps; written {model['td_50'] * 1e12:.2f} ps "
+          f"and {model['td'] * 1e12:.2f} ps")
+    assert half == pytest.approx(model["td_50"], abs=1e-12)
+    assert band == pytest.approx(model["td"], abs=1e-12)
+    assert band - half == pytest.approx(model["td"] - model["td_50"], abs=1e-12)
+
+    # Two fitted grid points on the late side
+    late = Setting(clock_slew, data_slew, load, direct.BRACKET[1], model["window"])
+    ends = (model["fit_low"], model["fit_high"])
+    runs = [(f"{offset!r}", {"sc": number(model["balance"]), "sk": "0", "fq": "0", "dt": number(offset)}) for offset in ends]
+    found = crossings(cell, corner, late, edge, runs, f"second-late-{edge}")
+    (low_half, low_band), (high_half, high_band) = (found[label] for label, _ in runs)
+    tau_50 = (low_half - high_half) / math.log(ends[1] / ends[0])
+    tw_50 = ends[0] * math.exp((low_half - model["td_50"]) / model["tau_50"])
+    print(f"  c {(low_band - low_half) * 1e12:.2f} ps at {ends[0]:.3g} s, written {model['band_offset'] * 1e12:.2f} ps; "
+          f"tau at 50 % {tau_50 * 1e12:.2f} ps, written {model['tau_50'] * 1e12:.2f} ps; "
+          f"Tw at 50 % {tw_50 * 1e12:.3f} ps, written {model['tw_50'] * 1e12:.3f} ps")
+    assert low_band - low_half == pytest.approx(model["band_offset"], rel=0.1)
+    assert tau_50 == pytest.approx(model["tau_50"], rel=0.05)
+    assert tw_50 == pytest.approx(model["tw_50"], rel=0.1)
 
 
 def small_signal_capacitance(cell, corner, pin, biases):
@@ -144,5 +195,5 @@ def test_balance_point_to_a_tenth_of_a_femtosecond(library, extracted):
     corner = cell.kit.corner(liberty.read(path)["library"].rsplit("__", 1)[-1])
     for edge, model in edges.items():
         above, below = checks.playback(cell, corner, point, model, edge, [1e-16, -1e-16], netlist)
-        print(f"  {edge}: captured {above[0]} at +0.1 fs, {below[0]} at -0.1 fs")
-        assert above[0] and not below[0]
+        print(f"  {edge}: ends {above.ends} at +0.1 fs, {below.ends} at -0.1 fs")
+        assert direct.captured(above, edge, "s0 + 0.1 fs") and not direct.captured(below, edge, "s0 - 0.1 fs")
