@@ -203,3 +203,38 @@ The clear arcs, recovery, removal and pulse width of sg13g2_dfrbp_1 were added t
      - low
      - Already handled. The steps are the production and tight settings of the user guide, and a point added for either output is added to the index of both.
      - the user guide's tolerance table
+
+Review of the resolution reading
+--------------------------------
+
+Second simulations of the latches showed their outputs drifting through 50 % while still undecided, so the plan now reads each run where the output last leaves the band between 10 % and 90 % of the supply. The plan's design review records four findings on that change, from one reviewer who had no part in it and worked by reading. These rows keep its numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Tw and td are read at the band, but the MTBF tool would take t from the setup slack at 50 %, so its MTBF would come out 46 % to 92 % high on dfxtp_1.
+     - high
+     - Both normal delays are written per edge, metastability_td at the band and metastability_td_50 at 50 %. The tool's t = slack - (td_band - td_50), scaled to the chain's load, comes with the MTBF tool.
+     - tests/test_simulation.py, band figures against a second reading; asyncsettle:mtbf:tool in signoff/pending for the tool
+   * - 24
+     - The band moves td by 8 % to 25 % on dfxtp_1, and tau and Tw stay put only where c equals c', so the sign-off's rebuilt check would fail against libraries made at 50 %.
+     - medium
+     - c and c' are reported for every edge beside td, tau and Tw at 50 % and at the band, and the committed libraries and reports/metastability.csv were rebuilt in the same change.
+     - reports/metastability.csv; the rebuilt check of signoff/sky130hd.toml on the new files; tests/test_simulation.py, c and c' against a second reading
+   * - 25
+     - The sweep's far-cycle check of a latch would compare a band reading with a 50 % opening-edge delay, and fail every far cycle whose data changed in the closed phase.
+     - medium
+     - Not built yet. The direct method's reading gives the 50 % and the band time of every output from the same deck, which the sweep will use for its reference delays.
+     - asyncsettle:sweep:* in signoff/pending
+   * - 26
+     - The early side's window referenced to its own 10 % point comes out five to seven times too large on dlxtp_1.
+     - medium
+     - The early side is fitted with the late side's tau fixed and referenced to the late side's td at the band. On both committed cells no early-side run left the band, so neither has an early window. Writing and playing back the early window comes with the MTBF tool.
+     - tests/test_reading.py, early side that resolves like the late side; asyncsettle:mtbf:tool in signoff/pending for the written attribute

@@ -219,6 +219,21 @@ def test_rows_sorted_whatever_the_order(tmp_path, monkeypatch):
         ("sky130_fd_sc_hd__dfxtp_1", "rise"), ("sky130_fd_sc_hd__dfxtp_1", "fall")]
 
 
+def test_report_puts_both_readings_side_by_side(tmp_path, monkeypatch):
+    print("checks: the report gives td, tau and Tw at 50 % and at the band, with c and c', from the written attributes")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    report = tmp_path / "report.csv"
+    checks.main([COMMITTED["sky130hd"]], None, report)
+    _, _, edges = checks.read_model(COMMITTED["sky130hd"])
+    for found in report_rows(report):
+        model = edges[found["edge"]]
+        for column, key in (("td_50_ps", "td_50"), ("td_band_ps", "td"), ("tau_50_ps", "tau_50"), ("tau_band_ps", "tau"),
+                            ("tw_50_ps", "tw_50"), ("tw_band_ps", "tw"), ("c_ps", "band_offset")):
+            assert float(found[column]) == pytest.approx(model[key] * 1e12, rel=1e-5), column
+        assert float(found["c_prime_ps"]) == pytest.approx((model["td"] - model["td_50"]) * 1e12, rel=1e-5)
+        assert float(found["td_band_ps"]) > float(found["td_50_ps"])
+
+
 def test_miss_leaves_the_published_library(tmp_path, capsys):
     print("checks: a miss with --publish leaves the committed library byte-identical and prints what to do")
     published = tmp_path / "lib"

@@ -1,6 +1,6 @@
 # asyncsettle
 
-asyncsettle measures the metastability resolution constant tau and the window Tw of open-kit flip-flops with ngspice, and writes them, together with clock-to-Q, setup/hold and clear tables, into one Liberty file per cell that OpenSTA and Yosys read. tau and Tw come from the direct balance-point method: the data-to-clock offset is bisected to the balance point s0, and the clock-to-Q delay is fitted on a logarithmic grid of offsets dt = s - s0 as tcq = td + tau ln(Tw / dt).
+asyncsettle measures the metastability resolution constant tau and the window Tw of open-kit flip-flops with ngspice, and writes them, together with clock-to-Q, setup/hold and clear tables, into one Liberty file per cell that OpenSTA and Yosys read. tau and Tw come from the direct balance-point method: the data-to-clock offset is bisected to the balance point s0, and the clock-to-Q delay, read where the output last leaves the band between 10 % and 90 % of the supply, is fitted on a logarithmic grid of offsets dt = s - s0 as tcq = td + tau ln(Tw / dt).
 
 Every number comes from the project's own ngspice runs on the C-extracted layout netlists of the kits installed on this machine. No table is copied from a shipped library, and a failed run stops its job with deck and log kept.
 

@@ -10,14 +10,36 @@ The bench drives the clock and data pins with straight ramps. A table slew S, me
 
 | Step | What is run | Runs an edge |
 |---|---|---|
-| Normal delay | td is clock-to-Q with data 1 ns ahead of the decision edge | 1 |
+| Normal delay | td is clock-to-Q with data 1 ns ahead of the decision edge, read at the band and at 50 % | 1 |
 | Balance point | s0 is bisected in one ngspice control loop: both bracket ends (-200 ps and +400 ps), 10 coarse steps, both ends of the fine stage, and 19 fine steps of an integer count of one quantum | 33 |
 | Log grid | dt = s - s0 from 1e-15 s to 1e-11 s at 8 points a decade, one point below, on both sides of s0 | 68 |
-| Fit | tcq = a - tau ln(dt) by least squares on the even grid points from 1e-15 s to Tw / 10 of a first estimate, with td fixed, so Tw = exp((a - td) / tau) | none |
+| Fit | tcq = a - tau ln(dt) by least squares on the even grid points from 1e-15 s to Tw / 10 of a first estimate, with td fixed, so Tw = exp((a - td) / tau), once at the band and once at 50 % | none |
 
 The data offset reaches the deck as three parameters, a coarse value, a count of quanta and dt, summed in the deck, because ngspice's `$&` substitution keeps six significant digits. The fine stage fixes the rounded coarse value and bisects an integer count, so every trial offset reaches the deck exactly and s0 is known to about 1e-18 s.
 
-Capture is judged from the output level at the end of the window, never from a first crossing. Each run records the last 50 % crossing of the output, and each data edge is fitted on the side of s0 whose last crossing comes late. Where the fit shows that the window was shorter than td + 14 tau, the balance point and grid are run again with a longer window, up to two times, and the edge fails after that.
+Capture is judged from the output level at the end of the window, never from a first crossing, and each data edge is fitted on the side of s0 whose resolution comes late. Where the fit shows that the window was shorter than td + 14 tau, the balance point and grid are run again with a longer window, up to two times, and the edge fails after that.
+
+### Reading the resolution time
+
+Each run is read where the output last leaves the band between 10 % and 90 % of the supply after the decision edge. That is its last crossing of 90 % where it ends high and of 10 % where it ends low. td is read at the same level, so tau, Tw and td belong together. The Liberty tables keep the kit's 50 % thresholds.
+
+| Output at the end of the window | Reading |
+|---|---|
+| above 90 % of the supply | last crossing of 90 % |
+| below 10 % of the supply | last crossing of 10 % |
+| inside the band | none, and the run fails, because the window was too short |
+| settled, with no crossing after the decision edge | none, as for an early-side run that never left its rail |
+
+The band is read because a latch's output can drift through 50 % while the latch is still undecided, so that the last 50 % crossing stops growing as dt shrinks and tau reads low. The same runs are fitted at 50 % as well, and both fits are written. The balance point's bisection still judges each trial by the side of 50 % the output is on at the end of the window, because a trial within a few quanta of s0 may not have left the band by then.
+
+| Figure per edge | Meaning |
+|---|---|
+| c | the band reading less the 50 % reading, median over the fitted runs on the late side |
+| c' | td at the band less td at 50 %, at the normal capture |
+
+Tw at the band equals Tw at 50 % times exp((c - c') / tau) where c is the same at every fitted run. On the early side of s0, where the output leaves the band and comes back after td, its band readings give an early window. It is fitted with the late side's tau fixed and referenced to the late side's td at the band, because the output fails by still being inside the band at the sampling time, whichever side of s0 the data fell on. An early side with fewer than three such runs in the fitted range has no window. The early window is printed by `asyncsettle characterise` and kept in build/fits, and is not written to the Liberty file yet.
+
+Each bench adds a crossing mark to every output, a copy of it led by a step from the supply to ground in the first 4 ps. A last-crossing measure of any level then always finds a crossing, even for an output that starts inside the band.
 
 A run that fails, or a measure that finds no crossing where one is expected, stops the job with its deck and log kept in build/runs. Simulation logs are cached under build/cache by a hash of deck, netlist and settings. Fits, checks and Liberty files are recomputed on every run.
 
@@ -46,10 +68,13 @@ The setup or hold time is the data offset at which clock-to-Q pushes out 10 % ov
 
 | Attribute (per edge, _rise or _fall) | Meaning | Unit |
 |---|---|---|
-| metastability_tau | tau | time_unit |
-| metastability_tw | Tw, one-sided, on the late side | time_unit |
+| metastability_tau | tau, read at the band | time_unit |
+| metastability_tw | Tw, one-sided, on the late side, read at the band | time_unit |
 | metastability_balance | s0, data before the decision edge | time_unit |
-| metastability_td | td | time_unit |
+| metastability_td | td at the band, the delay that Tw is referenced to | time_unit |
+| metastability_td_50 | td at 50 % | time_unit |
+| metastability_tau_50, metastability_tw_50 | tau and Tw of the same runs read at 50 %, for comparison | time_unit |
+| metastability_band_offset | c | time_unit |
 | metastability_side | +1 where the late side is the capture side, -1 otherwise | none |
 | metastability_window | the window after the decision edge | time_unit |
 | metastability_fit_low, metastability_fit_high | the fitted range of dt | time_unit |
@@ -97,16 +122,27 @@ A pulse shorter than its ramps becomes a triangle whose sides are the two ramps.
 
 ## Results
 
-The committed libraries hold these figures. They come from `make` on a clean clone of commit a6c9896 on 2026-12-20, whose two steps are `asyncsettle characterise sky130_fd_sc_hd__dfxtp_1 sg13g2_dfrbp_1 --out build/lib` and `asyncsettle check ... --publish lib --report reports/metastability.csv`. reports/metastability.csv carries them with the check figures. The metastability figures equal those of the first characterisation at commit fa834ab.
+The committed libraries hold these figures. They come from `make` on a clean clone of commit f4ccde7 on 2026-12-20, whose two steps are `asyncsettle characterise sky130_fd_sc_hd__dfxtp_1 sg13g2_dfrbp_1 --out build/lib` and `asyncsettle check ... --publish lib --report reports/metastability.csv`. reports/metastability.csv carries them with the check figures. Every run is read at the band.
 
 | Cell | Edge | td (ps) | s0 (ps) | tau (ps) | Tw (ps) | Fitted dt (s) |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | rise | 322.89 | 43.485 | 69.18 | 5.683 | 1e-15 to 3.2e-13 |
-| sky130_fd_sc_hd__dfxtp_1 | fall | 324.83 | 101.202 | 62.66 | 10.578 | 1e-15 to 5.6e-13 |
-| sg13g2_dfrbp_1 | rise | 183.09 | 114.675 | 75.54 | 19.215 | 1e-15 to 1e-12 |
-| sg13g2_dfrbp_1 | fall | 182.90 | 118.572 | 68.71 | 25.521 | 1e-15 to 1.8e-12 |
+| sky130_fd_sc_hd__dfxtp_1 | rise | 385.72 | 43.485 | 69.19 | 5.686 | 1e-15 to 3.2e-13 |
+| sky130_fd_sc_hd__dfxtp_1 | fall | 351.99 | 101.202 | 62.95 | 10.466 | 1e-15 to 5.6e-13 |
+| sg13g2_dfrbp_1 | rise | 210.54 | 114.675 | 75.82 | 19.280 | 1e-15 to 1e-12 |
+| sg13g2_dfrbp_1 | fall | 203.17 | 118.572 | 70.39 | 23.949 | 1e-15 to 1.8e-12 |
 
-On every edge the late side is the capture side. The extracted sky130_fd_sc_hd__dfxtp_1, data rising, lands within 0.5 % of the figures the plan quoted (td 322.7 ps, s0 43.48 ps, tau 69.5 ps, Tw 5.7 ps). Its falling edge bends away from the log line above about 1e-13 s, so its fit has a worst residual of 5.5 ps where the rising edge has 0.9 ps. On sg13g2_dfrbp_1 tau is larger than td / 2 and Tw is three to five times that of dfxtp_1, so the fitted range reaches past 1 ps.
+The same runs read at 50 %, with the band offsets c and c':
+
+| Cell | Edge | td at 50 % (ps) | tau at 50 % (ps) | Tw at 50 % (ps) | c (ps) | c' (ps) |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | rise | 322.89 | 69.18 | 5.683 | 62.94 | 62.83 |
+| sky130_fd_sc_hd__dfxtp_1 | fall | 324.83 | 62.66 | 10.578 | 28.22 | 27.16 |
+| sg13g2_dfrbp_1 | rise | 183.09 | 75.55 | 19.204 | 29.59 | 27.44 |
+| sg13g2_dfrbp_1 | fall | 182.90 | 68.70 | 25.532 | 25.47 | 20.27 |
+
+On every edge the late side is the capture side. The 50 % figures equal those of the libraries made at 50 % at commit a6c9896 within 0.1 %, and the extracted sky130_fd_sc_hd__dfxtp_1, data rising, lands within 0.5 % of the figures the plan quoted at 50 % (td 322.7 ps, s0 43.48 ps, tau 69.5 ps, Tw 5.7 ps). On the flip-flops the band moves td by 8 % to 19 % and tau by at most 2.5 %. Tw moves by less than 2 % on three edges and by -6 % on sg13g2_dfrbp_1, data falling, where c exceeds c' by 5.2 ps and grows as dt shrinks, so that tau rises too.
+
+The falling edge of sky130_fd_sc_hd__dfxtp_1 bends away from the log line above about 1e-13 s, so its fit at the band has a worst residual of 5.8 ps where the rising edge has 0.9 ps. On sg13g2_dfrbp_1 tau is larger than td / 2 and Tw is three to five times that of dfxtp_1, so the fitted range reaches past 1 ps.
 
 The clear pin of sg13g2_dfrbp_1, from the same run:
 
@@ -157,10 +193,12 @@ Every error is one line on standard error, and a bad input writes nothing. `chec
 
 `asyncsettle check` reads each written Liberty file and plays the model back in ngspice on build/extracted/CELL.spice, read directly and not through the netlist preparation. It fails when any check misses or cannot run. A library that misses leaves lib/ as it is, and the check prints the row to add to signoff/pending and the `git rm` that takes the committed copy out, so that removing a committed library is always a commit of its own. The report holds one row for each edge of every library given, sorted by kit, cell and edge, and a library that cannot be checked gets its rows with the reason.
 
+Every playback run is read at the band, as the characterisation is, and a run still inside the band at the end of its window fails its check.
+
 | Check | Bound |
 |---|---|
 | Unseen points | worst of abs(error) / max(5 % of tcq, 2 ps) at most 1, over the odd grid points inside the fitted range and the grid point beyond each end |
-| Balance point | the cell captures at s0 + 1 ps and does not at s0 - 1 ps |
+| Balance point | the output settles beyond the band at the new level at s0 + 1 ps, and at the old level at s0 - 1 ps |
 | Tw | Tw refitted from the unseen-point runs with td fixed, within 1 ps |
 | tau against a hand calculation | the two-point slope of the first and last unseen points inside the range, within 5 % |
 | Convergence | sky130_fd_sc_hd__dfxtp_1, data rising, at tight tolerances: s0 within 0.1 ps and tau within 2 % |
@@ -178,7 +216,7 @@ These bounds are those of spec/limits.toml.
 
 ## Notes
 
-Tw is one-sided, as fitted. It counts only the data edges on the late side of s0, following the convention of the Kinniment slides titled Results (the second set). Data arriving on the other side also leaves the master undecided for a while, so an MTBF computed from this Tw can be up to two times high.
+Tw is one-sided, as fitted. It counts only the data edges on the late side of s0, following the convention of the Kinniment slides titled Results (the second set). Data arriving on the other side also leaves the master undecided for a while. Where that side's output leaves the band and returns after td, it has an early window of its own (see Reading the resolution time). On both committed cells no early-side run of the grid left the band, so neither has one.
 
 ## CI time
 
