@@ -156,13 +156,13 @@ The clear pin of sg13g2_dfrbp_1, from the same run:
 
 No cell centre of the clear tables missed 5 % or 2 ps on the kit's 7 by 7 index, so no point was added.
 
-| Sign-off figure (`.ci/run` on a clean clone of a6c9896, 2026-12-20) | sky130hd | sg13g2 |
+| Sign-off figure (`.ci/run` on a clean clone of 0b5b925, 2026-12-20) | sky130hd | sg13g2 |
 |---|---|---|
 | median error of delays and slews against the kit's tables (bound 10 %) | 5.6 % | 1.7 % |
 | median error of constraints against the kit's tables (not judged) | 10.8 % | 22.0 % |
 | items of the arcs check, all passed | 14 | 34 |
 
-The sg13g2 median fell from 2.5 % to 1.7 % because the clear tables now count in it. The constraint figures differ from the kits' because the definitions differ. This project takes the 10 % push-out of clock-to-Q (or, for removal, a 10 % excursion from the rail), and the sign-off checks that the cell works at each setup, hold, recovery, removal and pulse width and is disturbed 30 % short of it.
+The sg13g2 median counts the clear tables. The constraint figures differ from the kits' because the definitions differ. This project takes the 10 % push-out of clock-to-Q (or, for removal, a 10 % excursion from the rail), and the sign-off checks that the cell works at each setup, hold, recovery, removal and pulse width and is disturbed 30 % short of it.
 
 ## Using it
 
@@ -233,4 +233,4 @@ CI runs `bash .ci/run` on a fresh clone. These times were measured with `taskset
 | two sign-off runs, with the two faults | 218 s | 15 min |
 | total | 646 s (11 min) | 44 min against a 60 min limit |
 
-The same steps took 1370 s at commit 59b89b0 on 2026-12-19, on another host. The complete dfxtp_1 run is still the largest step besides the faults. Its 36 setup and hold searches run 19 transients each, and the searches at 1500 ps slews simulate about 17 ns at a 5 ps step.
+The same steps took 1370 s at commit 59b89b0 on 2026-12-19, on another host. With all eight cores of this host, `.ci/run` on a clean clone of commit 0b5b925 took 362 s. The complete dfxtp_1 run is still the largest step besides the faults. Its 36 setup and hold searches run 19 transients each, and the searches at 1500 ps slews simulate about 17 ns at a 5 ps step.
