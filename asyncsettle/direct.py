@@ -275,6 +275,11 @@ def late_side(rows, edge, cell):
     return max(late, key=lambda side: ends[side])
 
 
+def _side_rows(rows, side):
+    """The grid rows of one side of s0, by abs(dt) in units of 1e-30 s."""
+    return {round(abs(row["dt"]) / 1e-30): row for row in rows if math.copysign(1, row["dt"]) == side}
+
+
 def split_grid(rows, side, first_tw, key="delay"):
     """Fitted points (even, dt up to Tw / 10) and unseen points (odd inside, and one beyond each end).
 
@@ -289,7 +294,7 @@ def split_grid(rows, side, first_tw, key="delay"):
         raise MethodError(f"the fit range 1e-15 s to {top:.3g} s holds only {len(inside)} grid points")
     fitted = [at for at in inside if (at - 1) % 2 == 0]
     unseen = [at for at in inside if (at - 1) % 2 == 1] + [inside[0] - 1, inside[-1] + 1]
-    by_offset = {round(abs(row["dt"]) / 1e-30): row for row in rows if math.copysign(1, row["dt"]) == side}
+    by_offset = _side_rows(rows, side)
 
     def pick(indices):
         chosen = []
@@ -309,7 +314,7 @@ def early_window(rows, side, offsets, tau, td):
     Its times are fitted with the late side's tau fixed and referenced to the late side's td at the band,
     because the output fails by being inside the band at one sampling time, whichever side the data fell on.
     """
-    by_offset = {round(abs(row["dt"]) / 1e-30): row for row in rows if math.copysign(1, row["dt"]) == side}
+    by_offset = _side_rows(rows, side)
     times = []
     for offset in offsets:
         row = by_offset.get(round(offset / 1e-30))
