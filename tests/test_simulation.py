@@ -94,14 +94,13 @@ def test_td_against_the_delay_table(cell, written):
 
 def crossings(cell, corner, setting, edge, runs, name):
     """Last rising or falling crossings of 50 % and of the band edge on Q, measured with rise= and fall= and no mark."""
-    direction = "rise" if edge == "rise" else "fall"
     band = 0.9 if edge == "rise" else 0.1
     control = []
     for label, parameters in runs:
         control += [f"alterparam {key} = {value}" for key, value in {**parameters, **direct.data_levels(corner, edge)}.items()]
         control += ["reset", decks.transient(setting)[0],
-                    f"meas tran half when v(q)={number(corner.vdd / 2)} {direction}=last",
-                    f"meas tran band when v(q)={number(band * corner.vdd)} {direction}=last",
+                    f"meas tran half when v(q)={number(corner.vdd / 2)} {edge}=last",
+                    f"meas tran band when v(q)={number(band * corner.vdd)} {edge}=last",
                     f'echo "@record {label}"', "print half band", 'echo "@end"', "destroy all"]
     deck = decks.flop_deck(cell, corner, setting, "\n".join(control), f"second reading of {cell.name}, data {edge}")
     edge_time = setting.times()[2]
