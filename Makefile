@@ -2,8 +2,10 @@
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := sky130_fd_sc_hd__dfxtp_1 sg13g2_dfrbp_1
+CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtp_1 \
+         sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_sdfbbp_1
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
+CONVERGENCE := sky130_fd_sc_hd__dfxtp_1:rise,sky130_fd_sc_hd__dlxtp_1:rise,sg13g2_dfrbp_1:fall,sg13g2_dlhq_1:fall
 
 .PHONY: all characterise check test clean
 
@@ -25,7 +27,8 @@ build/extracted/sg13g2_%.spice:
 # Characterise into build/lib, check, and publish what passes into lib/
 characterise: $(VENV)/installed $(NETLISTS)
 	$(PYTHON) -m asyncsettle characterise $(CELLS) --out build/lib
-	$(PYTHON) -m asyncsettle check build/lib/*/*.lib --publish lib --report reports/metastability.csv
+	$(PYTHON) -m asyncsettle check build/lib/*/*.lib --convergence $(CONVERGENCE) --publish lib \
+	    --report reports/metastability.csv
 
 check: $(VENV)/installed $(NETLISTS)
 	$(PYTHON) -m asyncsettle check lib/*/*.lib

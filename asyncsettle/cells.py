@@ -27,6 +27,7 @@ class Cell:
     held: dict
     master: dict
     liberty: dict
+    constrained: tuple = ()
 
     @property
     def outputs(self):
@@ -67,4 +68,18 @@ def load(name):
         raise CellError(f"{path}: decision_edge is rise or fall, not {entry['decision_edge']!r}")
     return Cell(name=name, kit=kits.kit(entry["kit"]), kind=entry["kind"], clock=entry["clock"], data=entry["data"],
                 decision_edge=entry["decision_edge"], fitted=tuple(entry["fitted"]), pins=dict(entry["pins"]),
-                held=dict(entry.get("held", {})), master=dict(entry.get("master", {})), liberty=dict(entry["liberty"]))
+                held=dict(entry.get("held", {})), master=dict(entry.get("master", {})), liberty=dict(entry["liberty"]),
+                constrained=_constrained(entry, path))
+
+
+def _constrained(entry, path):
+    """The constrained inputs as (pin, side levels): the data pin with the held levels, then each listed entry."""
+    found = [(entry["data"], {})]
+    for item in entry.get("constrained", []):
+        pin, side = item.get("pin"), dict(item.get("side", {}))
+        if pin not in entry["pins"] or any(name not in entry["pins"] for name in side):
+            raise CellError(f"{path}: constrained entry {item} names a pin the cell lacks")
+        if any(level not in ("0", "vdd") for level in side.values()):
+            raise CellError(f"{path}: constrained entry {item} gives a level other than 0 or vdd")
+        found.append((pin, side))
+    return tuple(found)

@@ -1,11 +1,9 @@
 """Characterisation of one cell into Liberty"""
 
+import concurrent.futures
 import json
-import sys
 from dataclasses import asdict
 from pathlib import Path
-
-import numpy as np
 
 from . import __version__, cells, clear, direct, limits, liberty, nldm, runner
 from .cells import ROOT
@@ -13,6 +11,7 @@ from .cells import ROOT
 LIBRARY = ROOT / "lib"
 BUILT = ROOT / "build" / "lib"
 PG_TYPES = {"vdd": ("primary_power", "nwell"), "0": ("primary_ground", "pwell")}
+FAILURES = (direct.MethodError, nldm.TableError, runner.SimulationError, liberty.LibertyError)
 
 
 def library_path(cell, corner, folder=LIBRARY):
@@ -26,7 +25,7 @@ def _edge_job(cell, corner, edge, normal):
 def metastability(cell, corner):
     """td, s0, tau and Tw of both edges at the measurement point."""
     runner.progress(f"{cell.name}: normal delays")
-    td = direct.normal_delays(cell, corner)
+    td, = runner.parallel(direct.normal_delays, [(cell, corner)], f"{cell.name} normal delays")
     runner.progress(f"{cell.name}: balance points, log grids and fits")
     results = runner.parallel(_edge_job, [(cell, corner, edge, td[edge]) for edge in direct.EDGES],
                               f"{cell.name} edges")
@@ -64,10 +63,18 @@ def _storage(cell):
     return {entry["group"]: group}
 
 
+EDGE_WORDS = {"rise": "rising", "fall": "falling"}
+DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
 def tables(cell, corner):
     """Delay, transition and constraint tables and pin capacitances from own runs."""
-    runner.progress(f"{cell.name}: clock-to-Q tables")
+    runner.progress(f"{cell.name}: {cell.clock}-to-Q tables")
     delay_tables, index = nldm.timing_tables(cell, corner)
+    if cell.is_latch:
+        runner.progress(f"{cell.name}: {cell.data}-to-Q tables")
+        transparent_tables, _ = nldm.timing_tables(cell, corner, nldm.shipped_index(cell, cell.outputs[0], cell.data),
+                                                   point=nldm.transparent_point, what=f"{cell.data}-to-Q tables")
     runner.progress(f"{cell.name}: setup and hold")
     constraint_tables = nldm.constraint_tables(cell, corner)
     runner.progress(f"{cell.name}: pin capacitance")
@@ -75,13 +82,17 @@ def tables(cell, corner):
                                    f"{cell.name} pin capacitance")
     arcs = []
     for pin in cell.outputs:
-        arcs.append({"pin": pin, "related_pin": cell.clock, "timing_type": "rising_edge" if cell.decision_edge == "rise" else "falling_edge",
-                     "timing_sense": "non_unate",
-                     "tables": {kind: delay_tables[pin, kind] for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}})
-    for kind in ("setup", "hold"):
-        arcs.append({"pin": cell.data, "related_pin": cell.clock,
-                     "timing_type": f"{kind}_{'rising' if cell.decision_edge == 'rise' else 'falling'}",
-                     "tables": {name: constraint_tables[kind, name] for name in ("rise_constraint", "fall_constraint")}})
+        arcs.append({"pin": pin, "related_pin": cell.clock, "timing_type": f"{EDGE_WORDS[nldm.clock_arc_edge(cell)]}_edge",
+                     "timing_sense": "non_unate", "tables": {kind: delay_tables[pin, kind] for kind in DELAY_KINDS}})
+        if cell.is_latch:
+            inverted = cell.liberty["functions"][pin].endswith("N")
+            arcs.append({"pin": pin, "related_pin": cell.data, "timing_type": "combinational",
+                         "timing_sense": "negative_unate" if inverted else "positive_unate",
+                         "tables": {kind: transparent_tables[pin, kind] for kind in DELAY_KINDS}})
+    for pin in dict.fromkeys(pin for pin, _ in cell.constrained):
+        for kind in ("setup", "hold"):
+            arcs.append({"pin": pin, "related_pin": cell.clock, "timing_type": f"{kind}_{EDGE_WORDS[cell.decision_edge]}",
+                         "tables": {name: constraint_tables[pin, kind, name] for name in ("rise_constraint", "fall_constraint")}})
     if clear.has_clear(cell):
         arcs += clear_arcs(cell, corner)
     pins = {}
@@ -96,22 +107,27 @@ def tables(cell, corner):
 
 
 def clear_arcs(cell, corner):
-    """Clear and preset arcs of the outputs, recovery, removal and the clear pulse width."""
-    runner.progress(f"{cell.name}: clear arcs")
-    delay_tables, _ = clear.clear_tables(cell, corner)
-    runner.progress(f"{cell.name}: recovery, removal and pulse width")
-    return clear.arcs(cell, delay_tables, clear.constraint_tables(cell, corner))
+    """Clear and preset arcs of the outputs, recovery, removal and pulse width, for each clear or preset pin."""
+    found = []
+    for role in clear.roles(cell):
+        runner.progress(f"{cell.name}: {role} arcs")
+        delay_tables, _ = clear.clear_tables(cell, corner, role=role)
+        runner.progress(f"{cell.name}: {role} recovery, removal and pulse width")
+        found += clear.arcs(cell, delay_tables, clear.constraint_tables(cell, corner, role=role), role)
+    return found
 
 
 def attribute_note(cell):
     """The loads and ramps behind the attributes and tables, for a comment beside the attributes."""
     clock_slew, data_slew, load = limits.point()
     outputs = " and ".join(cell.outputs)
+    latch = (f"The decision edge is {cell.clock} falling, and td is the transparent {cell.data}-to-Q delay at the band "
+             f"less the balance point. ") if cell.is_latch else ""
     return (f"Metastability attributes measured with clock and data ramps of {clock_slew * 1e12:g} ps and "
-            f"{data_slew * 1e12:g} ps slew and {load * 1e15:g} fF on each output ({outputs}). "
+            f"{data_slew * 1e12:g} ps slew and {load * 1e15:g} fF on each output ({outputs}). {latch}"
             f"Every table loads each output with its index load. tau, Tw and td read each run where the output "
-            f"last leaves the band between 10 % and 90 % of the supply, and the _50 attributes read the same runs "
-            f"at 50 % for comparison. band_offset is the band reading less the 50 % reading over the fitted runs. "
+            f"last leaves the band between 10 % and 90 % of the supply, and the _50 attributes read the capture "
+            f"side's runs at 50 % for comparison. band_offset is the band reading less the 50 % reading over those runs. "
             f"metastability_side is unitless, +1 where the late side of the balance point is the capture side.")
 
 
@@ -120,6 +136,26 @@ def model(cell, corner, results, pins, arcs, command):
             "generator": f"asyncsettle {__version__} ({command})", "area": liberty.area(cell.kit, cell.name),
             "pg_pins": _pg_pins(cell), **_storage(cell), "pins": pins, "arcs": arcs, "attributes": attributes(results),
             "attribute_note": attribute_note(cell)}
+
+
+def run_all(chosen, folder=BUILT, reuse=None, command="asyncsettle characterise"):
+    """Characterise (cell, corner) pairs side by side, one thread each on one shared pool of workers.
+
+    A cell whose method fails is reported and left out, and the others go on. Returns the failures as text.
+    """
+    reuse = reuse or {}
+    failures = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(chosen)) as threads, runner.shared_pool():
+        futures = {threads.submit(run, cell.name, corner.name, folder, reuse.get(cell.name), command): cell
+                   for cell, corner in chosen}
+        for future in concurrent.futures.as_completed(futures):
+            cell = futures[future]
+            try:
+                future.result()
+            except FAILURES as error:
+                runner.progress(f"{cell.name}: FAILED, so no library is written: {error}")
+                failures.append(f"{cell.name}: {error}")
+    return failures
 
 
 def tables_from(path):
@@ -136,6 +172,9 @@ def run(cell_name, corner_name=None, folder=BUILT, reuse_tables=None, command="a
     for edge, result in results.items():
         early = (f"{result.tw_early * 1e12:.3f} ps" if result.tw_early is not None
                  else "none (fewer than three early runs leave the band and return after td)")
+        if result.tau_other is not None:
+            early += (f"; the other side fitted alone gives tau {result.tau_other * 1e12:.2f} ps, "
+                      f"Tw {result.tw_other * 1e12:.3f} ps")
         runner.progress(f"{cell.name} {edge}: at the band td {result.td * 1e12:.2f} ps, tau {result.tau * 1e12:.2f} ps, "
                         f"Tw {result.tw * 1e12:.3f} ps; at 50 % td {result.td_50 * 1e12:.2f} ps, "
                         f"tau {result.tau_50 * 1e12:.2f} ps, Tw {result.tw_50 * 1e12:.3f} ps; s0 {result.s0 * 1e12:.4f} ps, "

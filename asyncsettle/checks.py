@@ -96,7 +96,7 @@ def _cell_and_netlist(name):
     return cell, netlists.read_subcircuit(netlists.extracted_path(cell), cell.name)
 
 
-def playback(cell, corner, point, model, edge, offsets, netlist, tolerance=decks.PRODUCTION):
+def playback(cell, corner, point, model, edge, offsets, netlist, tolerance=decks.DIRECT):
     """Reading of the fitted output at data offsets s0 + dt, for signed dt, on the bench of the characterisation."""
     clock_slew, data_slew, load = point
     setting = Setting(clock_slew, data_slew, load, direct.BRACKET[1], model["window"], tolerance)
@@ -146,8 +146,11 @@ def verdicts(figures, table):
 def convergence(cell, corner, model, edge, table):
     """s0 and tau of one edge again at tight tolerances."""
     normal = direct.normal_delays(cell, corner)[edge]
-    result = direct.characterise_edge(cell, corner, edge, normal, model["tau"], tolerance=decks.TIGHT)
-    figures = {"s0_tight": result.s0, "tau_tight": result.tau,
+
+    # Start from a window a tenth longer than the written tau asks for, because a converged tau just above it
+    # would otherwise run the whole edge twice
+    result = direct.characterise_edge(cell, corner, edge, normal, 1.1 * model["tau"], tolerance=decks.DIRECT_TIGHT)
+    figures = {"s0_tight": result.s0, "tau_tight": result.tau, "tw_tight": result.tw,
                "s0_difference": abs(result.s0 - model["balance"]),
                "tau_difference_pct": 100 * abs(result.tau / model["tau"] - 1)}
     return figures, convergence_verdicts(figures, table)
@@ -164,7 +167,7 @@ def convergence_verdicts(figures, table):
 COLUMNS = ("cell", "corner", "edge", "td_50_ps", "td_band_ps", "tau_50_ps", "tau_band_ps", "tw_50_ps", "tw_band_ps",
            "c_ps", "c_prime_ps", "s0_ps", "late_side", "fit_low_s", "fit_high_s",
            "worst_unseen_ratio", "captures_at_s0_plus_1ps", "captures_at_s0_minus_1ps", "tw_refit_ps",
-           "tw_difference_ps", "tau_hand_ps", "tau_hand_difference_pct", "s0_tight_ps", "tau_tight_ps", "verdict")
+           "tw_difference_ps", "tau_hand_ps", "tau_hand_difference_pct", "s0_tight_ps", "tau_tight_ps", "tw_tight_ps", "verdict")
 EDGE_ORDER = {edge: at for at, edge in enumerate(direct.EDGES)}
 
 
@@ -252,25 +255,35 @@ def row(library, edge, model, figures, verdict):
                   "tw_difference_ps": figures["tw_difference"] * 1e12, "tau_hand_ps": figures["tau_hand"] * 1e12,
                   "tau_hand_difference_pct": figures["tau_hand_pct"],
                   "s0_tight_ps": figures.get("s0_tight", math.nan) * 1e12,
-                  "tau_tight_ps": figures.get("tau_tight", math.nan) * 1e12}
+                  "tau_tight_ps": figures.get("tau_tight", math.nan) * 1e12,
+                  "tw_tight_ps": figures.get("tw_tight", math.nan) * 1e12}
     return library.order(edge), found
 
 
-def judge_edge(library, edge, model, table, target):
-    """Play one edge back, with the tight-tolerance rerun on the convergence target, and record its row."""
-    cell, corner = library.cell, library.corner
+def edge_figures(cell, corner, point, model, edge, netlist, table, tight):
+    """Figures and verdicts of one edge, with the tight-tolerance rerun where asked, or the reason it cannot be checked."""
     try:
-        figures, verdict = check_edge(cell, corner, library.point, model, edge, library.netlist, table)
-        if (cell.name, edge) == target:
+        figures, verdict = check_edge(cell, corner, point, model, edge, netlist, table)
+        if tight:
             runner.progress(f"check: {cell.name} {edge} at tight tolerances")
             extra, extra_verdict = convergence(cell, corner, model, edge, table)
             figures |= extra
             verdict |= extra_verdict
     except (CheckError, runner.SimulationError, direct.MethodError) as error:
+        return None, str(error)
+    return (figures, verdict), ""
+
+
+def judge_edge(library, edge, model, found):
+    """Record the row and any miss of one edge from its figures, or from the reason it could not be checked."""
+    cell = library.cell
+    result, error = found
+    if result is None:
         runner.progress(f"check: FAIL {cell.name} {edge}: {error}")
         library.misses.append(f"{edge} could not be checked: {error}")
         library.rows.append(row(library, edge, model, {}, f"cannot check: {error}"))
         return
+    figures, verdict = result
     missed = [name for name, ok in verdict.items() if not ok]
     for name, ok in verdict.items():
         runner.progress(f"check: {cell.name} {edge} {name}: {'pass' if ok else 'FAIL'}")
@@ -279,12 +292,17 @@ def judge_edge(library, edge, model, table, target):
     library.rows.append(row(library, edge, model, figures, "miss: " + ", ".join(missed) if missed else "pass"))
 
 
+def targets_of(text):
+    """The (cell, edge) pairs of a comma-separated list of CELL:EDGE, none for an empty text."""
+    return {tuple(item.strip().partition(":")[::2]) for item in (text or "").split(",") if item.strip()}
+
+
 def main(paths, convergence_target, report, command=None, publish=None):
     """Judge every library, write a report row for each edge, publish those that pass, and return the exit status.
 
     The status is 0 when every library passes, 2 when a tool or the kit is missing, and 1 for any other miss.
     """
-    target = tuple((convergence_target or "").partition(":")[::2])
+    targets = targets_of(convergence_target)
     libraries = [read_library(Path(path)) for path in paths]
     unusable = []
 
@@ -299,7 +317,7 @@ def main(paths, convergence_target, report, command=None, publish=None):
     except limits.LimitsError as error:
         blocked = str(error)
 
-    # Check the kit and netlist of each library, then play back its edges
+    # Check the kit and netlist of each library
     for library in libraries:
         if not library.problem and not blocked:
             try:
@@ -313,9 +331,15 @@ def main(paths, convergence_target, report, command=None, publish=None):
         library.problem = library.problem or blocked
         if library.problem:
             runner.progress(f"check: FAIL {library.reason}")
-            continue
-        for edge, model in library.edges.items():
-            judge_edge(library, edge, model, table, target)
+
+    # Play back every edge, one job a core
+    edges = [(library, edge, model) for library in libraries if not library.problem
+             for edge, model in library.edges.items()]
+    found = runner.parallel(edge_figures, [(library.cell, library.corner, library.point, model, edge, library.netlist,
+                                            table, (library.name, edge) in targets) for library, edge, model in edges],
+                            "check: edges")
+    for (library, edge, model), result in zip(edges, found):
+        judge_edge(library, edge, model, result)
 
     # Give a library that cannot be checked a row for each edge, or one row where its edges are unknown
     rows = []

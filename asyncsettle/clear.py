@@ -1,4 +1,4 @@
-"""Clear arcs, recovery, removal and pulse width"""
+"""Clear and preset arcs, recovery, removal and pulse width"""
 
 from dataclasses import dataclass
 
@@ -20,20 +20,36 @@ class ClearError(nldm.TableError):
     pass
 
 
-def clear_pin(cell):
-    """The clear input and whether it is asserted low."""
-    found = [pin for pin, role in cell.pins.items() if role == "clear"]
+ROLES = ("clear", "preset")
+
+# The stored bit that each asynchronous role forces
+FORCED = {"clear": 0, "preset": 1}
+
+
+def clear_pin(cell, role="clear"):
+    """The clear (or preset) input and whether it is asserted low."""
+    found = [pin for pin, kind in cell.pins.items() if kind == role]
     if len(found) != 1:
-        raise ClearError(f"{cell.name} has {len(found)} clear pins, not one")
+        raise ClearError(f"{cell.name} has {len(found)} {role} pins, not one")
     pin = found[0]
-    expression = cell.liberty.get("clear", "").replace(" ", "")
+    expression = cell.liberty.get(role, "").replace(" ", "")
     if expression not in (pin, f"!{pin}"):
-        raise ClearError(f"{cell.name}: the clear function {expression!r} is not {pin} or !{pin}")
+        raise ClearError(f"{cell.name}: the {role} function {expression!r} is not {pin} or !{pin}")
     return pin, expression.startswith("!")
 
 
 def has_clear(cell):
-    return any(role == "clear" for role in cell.pins.values())
+    return bool(roles(cell))
+
+
+def roles(cell):
+    """The asynchronous roles the cell has, clear first."""
+    return [role for role in ROLES if role in cell.pins.values()]
+
+
+def forced_high(cell, pin, role):
+    """Whether asserting role drives output pin high."""
+    return (output_sense(cell, pin) > 0) == (FORCED[role] == 1)
 
 
 def output_sense(cell, pin):
@@ -90,25 +106,27 @@ class Bench:
         return edge, edge + lead + self.clear_ramp + nldm.table_window(self.load)
 
 
-def deck(cell, corner, bench, mode, times, control, title):
-    """A clear bench: mode 'pulse' stores a one and pulses the clear, 'release' ends a clear near a clock edge."""
+def deck(cell, corner, bench, mode, times, control, title, role="clear"):
+    """A clear or preset bench: mode 'pulse' stores the other bit and pulses the pin, 'release' ends the pin's
+    assertion near a clock edge that would store the other bit."""
     if cell.decision_edge != "rise":
         raise ClearError(f"{cell.name}: clear benches are built for rising-edge flip-flops only")
     netlist, ports = decks.prepare(cell)
-    pin, active_low = clear_pin(cell)
+    pin, active_low = clear_pin(cell, role)
     asserted, released = ("0", "{vdd}") if active_low else ("{vdd}", "0")
+    other = "0" if FORCED[role] else "{vdd}"
     if mode == "pulse":
         store, side, edge, _ = times
         clock = ["0 0", "{tstore - cramp/2} 0", "{tstore + cramp/2} {vdd}", "{tside - cramp/2} {vdd}",
                  "{tside + cramp/2} {cside*vdd}"]
-        data = ["0 {vdd}", "{tside - dramp/2} {vdd}", "{tside + dramp/2} {dside*vdd}"]
+        data = [f"0 {other}", f"{{tside - dramp/2}} {other}", "{tside + dramp/2} {dside*vdd}"]
         clear = [f"0 {released}", f"{{tedge - rramp/2}} {released}", "{tedge - rramp/2 + rdepth} {rbottom}",
                  "{tedge + width + rramp/2 - rdepth} {rbottom}", f"{{tedge + width + rramp/2}} {released}"]
     else:
         edge, _ = times
         store = side = 0.0
         clock = ["0 0", "{tedge - cramp/2} 0", "{tedge + cramp/2} {vdd}"]
-        data = ["0 {vdd}"]
+        data = [f"0 {other}"]
         clear = [f"0 {asserted}", f"{{trelease - rramp/2}} {asserted}", f"{{trelease + rramp/2}} {released}"]
     held = {name: level for name, level in cell.held.items() if name != pin}
     return decks.template("clear.sp").substitute(
@@ -133,7 +151,7 @@ def slowest(states):
 
 # Clear arcs
 
-def clear_point(cell, corner, clear_slew, load, tolerance=decks.PRODUCTION):
+def clear_point(cell, corner, clear_slew, load, tolerance=decks.PRODUCTION, role="clear"):
     """Clear-to-output delay and transition of every output at one slew and load, in the slowest side state."""
     clock_slew, data_slew, _ = limits.point()
     bench = Bench(clock_slew, data_slew, clear_slew, load, tolerance)
@@ -147,38 +165,43 @@ def clear_point(cell, corner, clear_slew, load, tolerance=decks.PRODUCTION):
                     "reset", tran, *measures, f'echo "@record {clock_level}{data_level}"', f"print {names}",
                     'echo "@end"', "destroy all"]
     text = deck(cell, corner, bench, "pulse", times, "\n".join(control),
-                f"clear arcs of {cell.name}, clear slew {clear_slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
-    records = runner.records(runner.run(cell.kit, text, f"{cell.name}-clear"))
+                f"{role} arcs of {cell.name}, {role} slew {clear_slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF", role)
+    records = runner.records(runner.run(cell.kit, text, f"{cell.name}-{role}"))
     if len(records) != len(SIDE_STATES):
-        raise ClearError(f"{cell.name}: the clear deck printed {len(records)} records where {len(SIDE_STATES)} states ran")
+        raise ClearError(f"{cell.name}: the {role} deck printed {len(records)} records where {len(SIDE_STATES)} states ran")
     found = {}
     for pin in cell.outputs:
-        rises = output_sense(cell, pin) < 0
+        rises = forced_high(cell, pin, role)
         direction = "rise" if rises else "fall"
         name = node(pin)
         states = []
         for record in records:
             if (record[f"end_{name}"] > corner.vdd / 2) != rises:
-                raise ClearError(f"{cell.name} {pin}: output did not clear in state CLK, D = {record['label']} "
-                                 f"at clear slew {clear_slew:.3g} s, load {load:.3g} F")
+                raise ClearError(f"{cell.name} {pin}: output did not {role} in state CLK, D = {record['label']} "
+                                 f"at {role} slew {clear_slew:.3g} s, load {load:.3g} F")
             crossings = [record[f"t{share}_{name}"] for share in (20, 50, 80)]
             if min(crossings) <= edge - bench.clear_ramp / 2:
-                raise ClearError(f"{cell.name} {pin}: output crossed before the clear edge began in state {record['label']}")
+                raise ClearError(f"{cell.name} {pin}: output crossed before the {role} edge began in state {record['label']}")
             states.append((crossings[1] - edge, abs(crossings[2] - crossings[0])))
         found[pin, direction] = slowest(states)
     return found
 
 
-def clear_tables(cell, corner, index=None):
-    """Clear-arc delay and transition tables on the kit's index for that arc, refined where a centre misses."""
-    pin, _ = clear_pin(cell)
+def preset_point(cell, corner, preset_slew, load, tolerance=decks.PRODUCTION):
+    return clear_point(cell, corner, preset_slew, load, tolerance, "preset")
+
+
+def clear_tables(cell, corner, index=None, role="clear"):
+    """Clear- or preset-arc delay and transition tables on the kit's index for that arc, refined where a centre misses."""
+    pin, _ = clear_pin(cell, role)
     index = index or nldm.shipped_index(cell, cell.outputs[0], pin)
-    return nldm.timing_tables(cell, corner, index, point=clear_point, what="clear arcs")
+    point = clear_point if role == "clear" else preset_point
+    return nldm.timing_tables(cell, corner, index, point=point, what=f"{role} arcs")
 
 
 # Recovery and removal
 
-def release_control(cell, corner, bench, kind, times):
+def release_control(cell, corner, bench, kind, times, role="clear"):
     """Bisection of the clear release against the clock edge, in one control loop."""
     edge, stop = times
     tran = transient(bench, stop)
@@ -189,8 +212,9 @@ def release_control(cell, corner, bench, kind, times):
     level_time = number(stop - 1e-13)
     if kind == "recovery":
         moved, low, high = "ahead", -early, lead
+        sense = -1 if FORCED[role] else 1
         run = ["reset", tran, f"meas tran settled find v({pin}) at={level_time}",
-               f"let const.ok = (settled - {vmid}) gt 0",
+               f"let const.ok = ((settled - {vmid}) * {sense}) gt 0",
                "if ok",
                f"  meas tran crossing when v(mark_{pin})={vmid} cross=last",
                "  let const.ok = (crossing - tedgeval) le limitval",
@@ -202,7 +226,7 @@ def release_control(cell, corner, bench, kind, times):
         run = ["reset", tran]
         checks = []
         for name in cell.outputs:
-            if output_sense(cell, name) > 0:
+            if not forced_high(cell, name, role):
                 run.append(f"meas tran worst_{node(name)} max v({node(name)}) from=50e-12 to={level_time}")
                 checks.append(f"(worst_{node(name)} lt {number(PEAK_SHARE * corner.vdd)})")
             else:
@@ -211,24 +235,25 @@ def release_control(cell, corner, bench, kind, times):
         run += [f"let const.ok = {' & '.join(checks)}", "setplot const", "destroy all"]
     return decks.control(
         "constraint.control", assign="alterparam ahead = 0\nalterparam after = 0", edge_time=number(edge),
-        moved=moved, normal_offset=number(high), tran=tran, pin=pin, level_time=level_time, vmid=vmid,
+        reference=number(edge), reference_measure="", moved=moved, normal_offset=number(high), tran=tran, pin=pin, level_time=level_time, vmid=vmid,
         push_out=1 + nldm.PUSH_OUT, low=number(low), high=number(high), run="\n".join(run), steps=nldm.CONSTRAINT_STEPS)
 
 
-def release(cell, corner, kind, clock_slew, clear_slew, tolerance=decks.PRODUCTION):
-    """Recovery (clear ends before the clock) or removal (clear ends after it) at one slew pair, in seconds."""
+def release(cell, corner, kind, clock_slew, clear_slew, tolerance=decks.PRODUCTION, role="clear"):
+    """Recovery (the pin is released before the clock) or removal (after it) at one slew pair, in seconds."""
     _, data_slew, load = limits.point()
     bench = Bench(clock_slew, data_slew, clear_slew, load, tolerance)
     times = bench.release_times(nldm.lead(clock_slew, clear_slew))
-    control = release_control(cell, corner, bench, kind, times)
+    control = release_control(cell, corner, bench, kind, times, role)
     text = deck(cell, corner, bench, "release", times, control,
-                f"{kind} of {cell.name}, clock slew {clock_slew * 1e12:.4g} ps, clear slew {clear_slew * 1e12:.4g} ps")
-    return nldm.bisected(runner.run(cell.kit, text, f"{cell.name}-{kind}"), f"{cell.name} {kind}")
+                f"{kind} of {cell.name} {role}, clock slew {clock_slew * 1e12:.4g} ps, {role} slew "
+                f"{clear_slew * 1e12:.4g} ps", role)
+    return nldm.bisected(runner.run(cell.kit, text, f"{cell.name}-{kind}-{role}"), f"{cell.name} {role} {kind}")
 
 
 # Pulse width
 
-def width_control(cell, corner, bench, times, side_state):
+def width_control(cell, corner, bench, times, side_state, role="clear"):
     _, _, edge, stop = times
     tran = transient(bench, stop)
     pin = fitted_node(cell)
@@ -236,8 +261,9 @@ def width_control(cell, corner, bench, times, side_state):
     normal = NORMAL_WIDTH + bench.clear_ramp
     level_time = number(stop - 1e-13)
     clock_level, data_level = side_state
+    sense = 1 if FORCED[role] else -1
     run = ["reset", tran, f"meas tran settled find v({pin}) at={level_time}",
-           f"let const.ok = ({vmid} - settled) gt 0",
+           f"let const.ok = ((settled - {vmid}) * {sense}) gt 0",
            "if ok",
            f"  meas tran crossing when v(mark_{pin})={vmid} cross=last",
            "  let const.ok = (crossing - tedgeval) le limitval",
@@ -245,30 +271,31 @@ def width_control(cell, corner, bench, times, side_state):
            "setplot const", "destroy all"]
     return decks.control(
         "constraint.control", assign=f"alterparam cside = {clock_level}\nalterparam dside = {data_level}",
-        edge_time=number(edge), moved="width", normal_offset=number(normal), tran=tran, pin=pin,
-        level_time=level_time, vmid=vmid, push_out=1 + nldm.PUSH_OUT, low=number(SHORT_PULSE), high=number(normal),
+        edge_time=number(edge), reference=number(edge), reference_measure="", moved="width",
+        normal_offset=number(normal), tran=tran, pin=pin, level_time=level_time, vmid=vmid, push_out=1 + nldm.PUSH_OUT, low=number(SHORT_PULSE), high=number(normal),
         run="\n".join(run), steps=nldm.CONSTRAINT_STEPS)
 
 
-def pulse_width(cell, corner, clear_slew, side_state, tolerance=decks.PRODUCTION):
-    """Shortest clear pulse, 50 % to 50 %, after which the output clears within the push-out of a long pulse."""
+def pulse_width(cell, corner, clear_slew, side_state, tolerance=decks.PRODUCTION, role="clear"):
+    """Shortest pulse, 50 % to 50 %, after which the output takes the forced level within the push-out of a long pulse."""
     clock_slew, data_slew, load = limits.point()
     bench = Bench(clock_slew, data_slew, clear_slew, load, tolerance)
     times = bench.pulse_times(NORMAL_WIDTH + bench.clear_ramp)
-    control = width_control(cell, corner, bench, times, side_state)
+    control = width_control(cell, corner, bench, times, side_state, role)
     state = "".join(map(str, side_state))
     text = deck(cell, corner, bench, "pulse", times, control,
-                f"clear pulse width of {cell.name}, CLK and D {state}, clear slew {clear_slew * 1e12:.4g} ps")
-    return nldm.bisected(runner.run(cell.kit, text, f"{cell.name}-width-{state}"), f"{cell.name} pulse width")
+                f"{role} pulse width of {cell.name}, CLK and D {state}, {role} slew {clear_slew * 1e12:.4g} ps", role)
+    return nldm.bisected(runner.run(cell.kit, text, f"{cell.name}-width-{role}-{state}"), f"{cell.name} {role} pulse width")
 
 
-def constraint_tables(cell, corner, slews=nldm.CONSTRAINT_SLEWS):
+def constraint_tables(cell, corner, slews=nldm.CONSTRAINT_SLEWS, role="clear"):
     """Recovery and removal on the constraint index, and the pulse width of the slowest side state."""
     jobs = [(cell, corner, kind, clock_slew, clear_slew)
             for kind in ("recovery", "removal") for clock_slew in slews for clear_slew in slews]
     widths = [(cell, corner, clear_slew, state) for clear_slew in slews for state in SIDE_STATES]
-    values = runner.parallel(_job, [("release", *job) for job in jobs] + [("width", *job) for job in widths],
-                             f"{cell.name} recovery, removal and pulse width")
+    values = runner.parallel(_job, [("release", *job, decks.PRODUCTION, role) for job in jobs]
+                             + [("width", *job, decks.PRODUCTION, role) for job in widths],
+                             f"{cell.name} {role} recovery, removal and pulse width")
     found = dict(zip([job[2:] for job in jobs], values[:len(jobs)]))
     tables = {}
     for kind in ("recovery", "removal"):
@@ -288,15 +315,18 @@ def _job(kind, *arguments):
 
 # Liberty groups
 
-def arcs(cell, delay_tables, constraints):
-    """Timing groups of the clear pin: clear or preset arcs of each output, recovery, removal and pulse width."""
-    pin, active_low = clear_pin(cell)
+def arcs(cell, delay_tables, constraints, role="clear"):
+    """Timing groups of a clear or preset pin: clear or preset arcs of each output, recovery, removal and pulse width.
+
+    Liberty's clear arc sets its output low and its preset arc sets it high, whichever pin asserts it.
+    """
+    pin, active_low = clear_pin(cell, role)
     found = []
     for output in cell.outputs:
-        follows = output_sense(cell, output) > 0
-        direction = "fall" if follows else "rise"
-        found.append({"pin": output, "related_pin": pin, "timing_type": "clear" if follows else "preset",
-                      "timing_sense": "positive_unate" if follows == active_low else "negative_unate",
+        rises = forced_high(cell, output, role)
+        direction = "rise" if rises else "fall"
+        found.append({"pin": output, "related_pin": pin, "timing_type": "preset" if rises else "clear",
+                      "timing_sense": "positive_unate" if rises != active_low else "negative_unate",
                       "tables": {f"cell_{direction}": delay_tables[output, f"cell_{direction}"],
                                  f"{direction}_transition": delay_tables[output, f"{direction}_transition"]}})
     released = "rise" if active_low else "fall"

@@ -12,7 +12,7 @@ from .cells import ROOT
 
 OUT = ROOT / "build" / "lib"
 REPORT = ROOT / "build" / "reports" / "metastability.csv"
-CONVERGENCE = "sky130_fd_sc_hd__dfxtp_1:rise"
+CONVERGENCE = "sky130_fd_sc_hd__dlxtp_1:rise"
 
 
 class UsageError(ValueError):
@@ -62,19 +62,20 @@ def _characterise(arguments):
     netlists.ensure([cell for cell, _ in chosen])
 
     _fresh(arguments)
-    for cell, corner in chosen:
-        characterise.run(cell.name, corner.name, arguments.out, reuse.get(cell.name), _command("characterise"))
-    return 0
+    failures = characterise.run_all(chosen, arguments.out, reuse, _command("characterise"))
+    for failure in failures:
+        print(f"asyncsettle: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 def _check(arguments):
     target = None
     if arguments.convergence != "none":
-        name, _, edge = arguments.convergence.partition(":")
-        cells.load(name)
-        if edge not in direct.EDGES:
-            raise UsageError(f"--convergence {arguments.convergence!r} names no edge; give CELL:rise or CELL:fall")
-        target = f"{name}:{edge}"
+        for name, edge in checks.targets_of(arguments.convergence) or {("", "")}:
+            cells.load(name)
+            if edge not in direct.EDGES:
+                raise UsageError(f"--convergence {arguments.convergence!r} names no edge; give CELL:rise or CELL:fall")
+        target = arguments.convergence
     runner.workers()
 
     _fresh(arguments)
@@ -113,8 +114,9 @@ def parser():
     check = commands.add_parser("check", help="play written libraries back in ngspice and write the report",
                                 description="Play the metastability model of written libraries back in ngspice.")
     check.add_argument("libraries", nargs="+", metavar="LIB", help="written Liberty file to check")
-    check.add_argument("--convergence", default=CONVERGENCE, metavar="CELL:EDGE",
-                       help=f"cell and data edge rerun at tight tolerances, or none (default: {CONVERGENCE})")
+    check.add_argument("--convergence", default=CONVERGENCE, metavar="CELL:EDGE[,...]",
+                       help=f"cells and data edges rerun at tight tolerances, comma-separated, or none "
+                            f"(default: {CONVERGENCE})")
     check.add_argument("--report", type=Path, default=REPORT, metavar="CSV",
                        help="report of the checks, one row per edge (default: build/reports/metastability.csv)")
     check.add_argument("--publish", type=Path, metavar="DIR",

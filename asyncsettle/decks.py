@@ -42,6 +42,11 @@ class Tolerance:
 PRODUCTION = Tolerance(1e-4, 4.9937e-12)
 TIGHT = Tolerance(1e-6, 0.99873e-12)
 
+# The direct method runs at a fifth of those steps, because its balance point follows the data edge's
+# passage through the open latch, and a 5 ps step left s0 up to 0.8 ps from its converged value.
+DIRECT = Tolerance(1e-4, 0.99873e-12)
+DIRECT_TIGHT = Tolerance(1e-6, 0.19873e-12)
+
 
 def node(pin):
     return pin.lower()
@@ -98,12 +103,16 @@ def mark_line(pin):
     return f"bmark_{node(pin)} mark_{node(pin)} 0 v=(time < 2p) ? vdd : ((time < 4p) ? 0 : v({node(pin)}))"
 
 
-def flop_deck(cell, corner, setting, control, title, netlist=None):
-    """A flip-flop bench whose control section runs the given points, on the prepared netlist unless one is given."""
+def flop_deck(cell, corner, setting, control, title, netlist=None, clock_edge=None, data_pin=None, held=None):
+    """A flip-flop or latch bench whose control section runs the given points, on the prepared netlist unless one is given.
+
+    The clock makes a setting cycle and then its last edge, the decision edge unless clock_edge names the other one.
+    The data source drives data_pin (the data pin by default) and held gives the levels of the other inputs.
+    """
     netlist, ports = netlist or prepare(cell)
     first_rise, first_fall, edge, stop = setting.times()
     low, high = "0", "{vdd}"
-    if cell.decision_edge == "fall":
+    if (clock_edge or cell.decision_edge) == "fall":
         low, high = high, low
     points = [(0, low), (first_rise - setting.clock_ramp / 2, low), (first_rise + setting.clock_ramp / 2, high),
               (first_fall - setting.clock_ramp / 2, high), (first_fall + setting.clock_ramp / 2, low),
@@ -113,8 +122,8 @@ def flop_deck(cell, corner, setting, control, title, netlist=None):
         reltol=number(setting.tolerance.reltol), netlist=netlist.strip(),
         tedge=number(edge), clock_ramp=number(setting.clock_ramp), data_ramp=number(setting.data_ramp),
         load=number(setting.load), clock_node=node(cell.clock),
-        clock_pwl=" ".join(f"{number(time)} {level}" for time, level in points), data_node=node(cell.data),
-        cell=cell.name, control=control, **bench_lines(cell, ports, cell.held))
+        clock_pwl=" ".join(f"{number(time)} {level}" for time, level in points), data_node=node(data_pin or cell.data),
+        cell=cell.name, control=control, **bench_lines(cell, ports, cell.held if held is None else held))
 
 
 def transient(setting):

@@ -86,6 +86,8 @@ class EdgeResult:
     tw_50: float = math.nan
     band_offset: float = math.nan
     tw_early: Optional[float] = None
+    tau_other: Optional[float] = None
+    tw_other: Optional[float] = None
     grid: list = field(default_factory=list)
     balance: dict = field(default_factory=dict)
     window: float = 0.0
@@ -185,16 +187,21 @@ def data_levels(corner, edge):
 
 
 def normal_delays(cell, corner, slews=None, window=3e-9):
-    """td of each edge at 50 % and at the band, data 1 ns before the decision edge."""
+    """td of each edge at 50 % and at the band, data 1 ns before the decision edge.
+
+    A latch passes that data edge while its gate is open, so its delay is read from the data edge. It is the
+    transparent D-to-Q delay, from which characterise_edge takes s0 to give td.
+    """
     clock_slew, data_slew, load = slews or limits.point()
-    setting = Setting(clock_slew, data_slew, load, NORMAL_OFFSET, window)
+    setting = Setting(clock_slew, data_slew, load, NORMAL_OFFSET, window, decks.DIRECT)
     points = [(edge, {"sc": number(NORMAL_OFFSET), "sk": "0", "fq": "0", "dt": "0", **data_levels(corner, edge)})
               for edge in EDGES]
     found, edge_time = run_points(cell, corner, setting, points, f"{cell.name}-td", f"normal clock-to-Q of {cell.name}")
+    reference = edge_time - NORMAL_OFFSET if cell.is_latch else edge_time
     result = {}
     for record, edge in zip(found, EDGES):
         what = f"{cell.name} {edge}, data {NORMAL_OFFSET * 1e9:g} ns ahead"
-        reading = read(record, cell.fitted[0], corner.vdd, edge_time)
+        reading = read(record, cell.fitted[0], corner.vdd, reference)
         if not captured(reading, edge, what) or reading.at_50 is None or reading.at_band is None:
             raise MethodError(f"{what}: the output did not switch")
         result[edge] = Normal(reading.at_50, reading.at_band)
@@ -220,7 +227,7 @@ def balance_control(cell, corner, setting, edge, fine_steps=decks.FINE_STEPS):
         fine_steps=fine_steps)
 
 
-def balance(cell, corner, edge, window, slews=None, tolerance=decks.PRODUCTION):
+def balance(cell, corner, edge, window, slews=None, tolerance=decks.DIRECT):
     clock_slew, data_slew, load = slews or limits.point()
     setting = Setting(clock_slew, data_slew, load, BRACKET[1], window, tolerance)
     deck = decks.flop_deck(cell, corner, setting, balance_control(cell, corner, setting, edge),
@@ -238,7 +245,7 @@ def balance(cell, corner, edge, window, slews=None, tolerance=decks.PRODUCTION):
     return Balance(record["lo"], record["quantumr"], int(record["klo"]), int(record["khi"]))
 
 
-def grid(cell, corner, edge, found, window, tolerance=decks.PRODUCTION):
+def grid(cell, corner, edge, found, window, tolerance=decks.DIRECT):
     """The log grid on both sides of the balance point, as [(signed dt, record)]."""
     clock_slew, data_slew, load = limits.point()
     setting = Setting(clock_slew, data_slew, load, BRACKET[1], window, tolerance)
@@ -326,21 +333,36 @@ def early_window(rows, side, offsets, tau, td):
     return window_of(intercept, td, tau)
 
 
+def other_side(rows, side, first_tw, td):
+    """tau and Tw of the side that is not fitted, with a tau of its own, or (None, None) where it lacks band exits.
+
+    Both sides should resolve with one tau, so the pair shows where the cell departs from that model.
+    """
+    try:
+        fitted, _ = split_grid(rows, -side, first_tw)
+        intercept, tau = fit(*zip(*fitted))
+    except MethodError:
+        return None, None
+    return tau, window_of(intercept, td, tau)
+
+
 def band_offset(fitted_band, fitted_50):
     """Median of the band reading less the 50 % reading over the fitted runs (c)."""
     return float(np.median([band - mid for (_, band), (_, mid) in zip(fitted_band, fitted_50)]))
 
 
-def characterise_edge(cell, corner, edge, normal, tau_guess, tolerance=decks.PRODUCTION):
+def characterise_edge(cell, corner, edge, normal, tau_guess, tolerance=decks.DIRECT):
     """Balance point, grid and fit of one edge, lengthening the window until it covers td + 14 tau.
 
-    The fit reads each run at the band, and the same runs are fitted again at 50 % for the report.
+    The fit reads each run at the band, and the capture side's runs are fitted again at 50 % for the report. A latch's
+    normal delay is its transparent D-to-Q delay, so td is that less s0.
     """
-    td = normal.at_band
     tau_estimate = tau_guess
     for attempt in range(WINDOW_RETRIES + 1):
-        window = td + WINDOW_TAUS * tau_estimate
+        window = normal.at_band + WINDOW_TAUS * tau_estimate
         found = balance(cell, corner, edge, window, tolerance=tolerance)
+        shift = found.s0 if cell.is_latch else 0.0
+        td, td_50 = normal.at_band - shift, normal.at_50 - shift
         rows = grid(cell, corner, edge, found, window, tolerance)
         side = late_side(rows, edge, cell)
         near = [(abs(row["dt"]), row["delay"]) for row in rows
@@ -352,13 +374,17 @@ def characterise_edge(cell, corner, edge, normal, tau_guess, tolerance=decks.PRO
         tw = window_of(a, td, tau)
         residual = max(abs(value - (a - tau * math.log(offset))) for offset, value in fitted)
         if window >= td + WINDOW_TAUS * tau:
-            fitted_50, _ = split_grid(rows, side, first_tw, "delay_50")
+            # Read the 50 % figures on the capture side, because a run that does not capture may never reach 50 %
+            fitted_50, _ = split_grid(rows, 1, first_tw, "delay_50")
+            capture_side = fitted if side == 1 else split_grid(rows, 1, first_tw)[0]
             a_50, tau_50 = fit(*zip(*fitted_50))
+            tau_other, tw_other = other_side(rows, side, first_tw, td)
             return EdgeResult(edge=edge, td=td, s0=found.s0, tau=tau, tw=tw, side=side,
                               fit_low=fitted[0][0], fit_high=fitted[-1][0], worst_residual=residual,
-                              td_50=normal.at_50, tau_50=tau_50, tw_50=window_of(a_50, normal.at_50, tau_50),
-                              band_offset=band_offset(fitted, fitted_50),
+                              td_50=td_50, tau_50=tau_50, tw_50=window_of(a_50, td_50, tau_50),
+                              band_offset=band_offset(capture_side, fitted_50),
                               tw_early=early_window(rows, -side, [offset for offset, _ in fitted], tau, td),
+                              tau_other=tau_other, tw_other=tw_other,
                               grid=rows, balance=asdict(found) | {"width": found.width}, window=window)
         runner.progress(f"{cell.name} {edge}: window {window * 1e12:.0f} ps is short of td + {WINDOW_TAUS} tau, so it is lengthened")
         tau_estimate = 1.1 * tau

@@ -6,7 +6,7 @@ import numpy as np
 
 from . import decks, interpolation, liberty, limits, runner
 from .decks import Setting, node, number
-from .direct import NORMAL_OFFSET, captured, data_levels, run_points
+from .direct import BAND, NORMAL_OFFSET, data_levels
 
 CONSTRAINT_SLEWS = (10e-12, 500e-12, 1500e-12)
 MIDPOINT_PCT = 5.0
@@ -85,36 +85,68 @@ def table_window(load):
     return 1.5e-9 + load * 25e-9 / 1e-12
 
 
+def opening_edge(cell):
+    """The clock edge that opens a latch, the edge of its clock-to-Q arc."""
+    return "rise" if cell.decision_edge == "fall" else "fall"
+
+
+def clock_arc_edge(cell):
+    return opening_edge(cell) if cell.is_latch else cell.decision_edge
+
+
 def timing_point(cell, corner, clock_slew, load, tolerance=decks.PRODUCTION):
-    """Clock-to-Q delay and transition of every output for both data edges at one slew and load."""
+    """Clock-to-Q delay and transition of every output for both data edges at one slew and load.
+
+    A latch's data moves while the gate is closed, and the clock's last edge opens it.
+    """
     _, data_slew, _ = limits.point()
     ahead = lead(clock_slew, data_slew)
     setting = Setting(clock_slew, data_slew, load, ahead, decks.ramp(clock_slew) + table_window(load), tolerance)
+    points = [(edge, {"sc": number(ahead), "sk": "0", "fq": "0", "dt": "0", **data_levels(corner, edge)})
+              for edge in ("rise", "fall")]
+    title = f"clock-to-Q of {cell.name}, clock slew {clock_slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
+    return _output_point(cell, corner, setting, points, title, f"{cell.name}-table", setting.times()[2],
+                         clock_arc_edge(cell), clock_slew)
+
+
+def transparent_point(cell, corner, data_slew, load, tolerance=decks.PRODUCTION):
+    """D-to-Q delay and transition of an open latch for both data edges at one data slew and load."""
+    clock_slew, _, _ = limits.point()
+    after = lead(clock_slew, data_slew)
+    setting = Setting(clock_slew, data_slew, load, 0.0, after + decks.ramp(data_slew) + table_window(load), tolerance)
+    points = [(edge, {"sc": number(-after), "sk": "0", "fq": "0", "dt": "0", **data_levels(corner, edge)})
+              for edge in ("rise", "fall")]
+    title = f"D-to-Q of {cell.name}, data slew {data_slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
+    return _output_point(cell, corner, setting, points, title, f"{cell.name}-transparent",
+                         setting.times()[2] + after, opening_edge(cell), data_slew)
+
+
+def _output_point(cell, corner, setting, points, title, name, start, clock_edge, slew):
+    """Delay from start to each output's 50 % crossing and its 20 % to 80 % transition, per data edge."""
     tran, stop = decks.transient(setting)
     measures, names = edge_measures(cell, stop, corner, None)
     control = []
-    for edge in ("rise", "fall"):
-        control += [f"alterparam {key} = {value}" for key, value in
-                    {"sc": number(ahead), "sk": "0", "fq": "0", "dt": "0", **data_levels(corner, edge)}.items()]
+    for edge, parameters in points:
+        control += [f"alterparam {key} = {value}" for key, value in parameters.items()]
         control += ["reset", tran, *measures, f'echo "@record {edge}"', f"print {names}", 'echo "@end"', "destroy all"]
-    deck = decks.flop_deck(cell, corner, setting, "\n".join(control),
-                           f"clock-to-Q of {cell.name}, clock slew {clock_slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
-    records = runner.records(runner.run(cell.kit, deck, f"{cell.name}-table"))
-    edge_time = setting.times()[2]
+    deck = decks.flop_deck(cell, corner, setting, "\n".join(control), title, clock_edge=clock_edge)
+    records = runner.records(runner.run(cell.kit, deck, name))
+    if len(records) != len(points):
+        raise TableError(f"{name}: the log holds {len(records)} records where {len(points)} points ran")
     found = {}
-    for record, edge in zip(records, ("rise", "fall")):
+    for record, (edge, _) in zip(records, points):
         for pin in cell.outputs:
             inverted = cell.liberty["functions"][pin].endswith("N")
             rises = (edge == "rise") != inverted
             name = node(pin)
             final = record[f"end_{name}"]
             if (final > corner.vdd / 2) != rises:
-                raise TableError(f"{cell.name} {pin}: output did not switch at clock slew {clock_slew:.3g} s, load {load:.3g} F")
+                raise TableError(f"{title}: {pin} did not switch")
             times = [record[f"t{share}_{name}"] for share in (20, 50, 80)]
-            if min(times) <= edge_time - setting.clock_ramp / 2:
-                raise TableError(f"{cell.name} {pin}: output crossed before the clock edge began")
+            if min(times) <= start - decks.ramp(slew) / 2:
+                raise TableError(f"{title}: {pin} crossed before the input edge began")
             direction = "rise" if rises else "fall"
-            found[pin, direction] = (times[1] - edge_time, abs(times[2] - times[0]))
+            found[pin, direction] = (times[1] - start, abs(times[2] - times[0]))
     return found
 
 
@@ -195,12 +227,17 @@ def midpoint_misses(tables, centres, measured):
     return misses
 
 
-def constraint_control(cell, corner, setting, kind, edge):
-    """Bisection of the offset at which clock-to-Q pushes out by the limit, in one control loop."""
+def constraint_control(cell, corner, setting, kind, edge, steering=None):
+    """Bisection of the offset at which the output pushes out by the limit, in one control loop.
+
+    A flip-flop's delay counts from the clock edge. A latch's counts from the data edge, because its output
+    follows the data before the gate closes, so the push-out is that of the D-to-Q delay.
+    """
     tran, stop = decks.transient(setting)
     pin = node(cell.fitted[0])
     vmid = number(corner.vdd / 2)
     ahead = lead(setting.clock_slew, setting.data_slew)
+    moving, _ = steering or cell.constrained[0]
     # The odd picosecond keeps bisection trials off round values, where a data breakpoint can land on
     # another one and stop ngspice with a time step too small.
     low = -301.2345e-12 - setting.data_ramp / 2 - setting.clock_ramp / 2
@@ -210,35 +247,103 @@ def constraint_control(cell, corner, setting, kind, edge):
     else:
         levels, high, moved = data_levels(corner, "fall" if edge == "rise" else "rise"), NORMAL_OFFSET, "hold"
         rises = edge != "rise"
-    sense = 1 if rises else -1
+    sense = (1 if rises else -1) * steering_sense(cell, *(steering or cell.constrained[0]))
+    if cell.is_latch:
+        reference, measure = "dcross", f"meas tran dcross when v({node(moving)})={vmid} cross=1"
+    else:
+        reference, measure = "tedgeval", ""
+    if cell.is_latch and kind == "hold":
+        check = latch_hold_check(corner, pin, sense, setting.times()[2], stop)
+    else:
+        check = [f"  meas tran crossing when v(mark_{pin})={vmid} cross=last",
+                 *([f"  {measure}"] if measure else []),
+                 f"  let const.ok = (crossing - {reference}) le limitval"]
     run = "\n".join([
         "reset", tran, f"meas tran settled find v({pin}) at={number(stop - 1e-13)}",
         f"let const.ok = ((settled - {vmid}) * {sense}) gt 0",
-        "if ok",
-        f"  meas tran crossing when v(mark_{pin})={vmid} cross=last",
-        "  let const.ok = (crossing - tedgeval) le limitval",
-        "end",
+        "if ok", *check, "end",
         "setplot const", "destroy all"])
     fixed = {"sk": "0", "fq": "0", "dt": "0", **levels}
     if kind == "setup":
         fixed["hold"] = "1"
     else:
         fixed["sc"] = number(ahead)
+    edge_time = number(setting.times()[2])
     return decks.control(
         "constraint.control", assign="\n".join(f"alterparam {key} = {value}" for key, value in fixed.items()),
-        edge_time=number(setting.times()[2]), moved=moved, normal_offset=number(ahead if kind == "setup" else NORMAL_OFFSET),
+        edge_time=edge_time, reference=reference if cell.is_latch else edge_time, reference_measure=measure,
+        moved=moved, normal_offset=number(ahead if kind == "setup" else NORMAL_OFFSET),
         tran=tran, pin=pin, level_time=number(stop - 1e-13), vmid=vmid, push_out=1 + PUSH_OUT, low=number(low),
         high=number(high), run=run, steps=CONSTRAINT_STEPS)
 
 
-def constraint(cell, corner, kind, edge, clock_slew, data_slew, tolerance=decks.PRODUCTION):
-    """Setup or hold at one slew pair: data before the clock for setup, held after it for hold, in seconds."""
+def latch_hold_check(corner, pin, sense, edge_time, stop):
+    """Control lines that keep ok only where the output stays beyond the band edge from the closing edge on.
+
+    A latch's output has passed the data before the gate closes, so a data edge after the close moves it only as
+    a glitch, which never pushes its last crossing out until it crosses 50 %. The band edge is the level at
+    which the direct method counts an output as still undecided.
+    """
+    if sense > 0:
+        extreme, limit, compare = "min", BAND[1] * corner.vdd, "gt"
+    else:
+        extreme, limit, compare = "max", BAND[0] * corner.vdd, "lt"
+    return [f"  meas tran excursion {extreme} v({pin}) from={number(edge_time)} to={number(stop - 1e-13)}",
+            f"  let const.ok = excursion {compare} {number(limit)}"]
+
+
+def steering_sense(cell, pin, side):
+    """+1 where the stored bit follows pin with the other inputs at their bench levels, -1 where it is the complement."""
+    expression = cell.liberty.get("next_state") or cell.liberty.get("data_in")
+    if not expression:
+        raise TableError(f"{cell.name} has neither next_state nor data_in")
+    levels = {name: level == "vdd" for name, level in bench_levels(cell, pin, side).items()}
+    stored = [_evaluate(expression, levels | {pin: value}, cell.name) for value in (False, True)]
+    if stored == [False, True]:
+        return 1
+    if stored == [True, False]:
+        return -1
+    raise TableError(f"{cell.name}: {expression!r} does not depend on {pin} with {side or 'the held inputs'}")
+
+
+def bench_levels(cell, pin, side):
+    """Levels of the inputs other than the clock and pin on a constraint bench of pin."""
+    levels = {cell.data: "0", **cell.held, **side}
+    levels.pop(pin, None)
+    return levels
+
+
+def _evaluate(expression, levels, name):
+    """Value of a Liberty function of the given pin levels."""
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[!*&+|()']|\S", expression)
+    words = []
+    for token in tokens:
+        if token in levels:
+            words.append(str(levels[token]))
+        elif token in ("!", "*", "&", "+", "|", "(", ")"):
+            words.append({"!": " not ", "*": " and ", "&": " and ", "+": " or ", "|": " or "}.get(token, token))
+        else:
+            raise TableError(f"{name}: {expression!r} holds {token!r}, which is no input level or operator")
+    try:
+        return bool(eval("".join(words), {"__builtins__": {}}, {}))
+    except SyntaxError:
+        raise TableError(f"{name}: {expression!r} is not a function") from None
+
+
+def constraint(cell, corner, kind, edge, clock_slew, data_slew, tolerance=decks.PRODUCTION, steering=None):
+    """Setup or hold at one slew pair: data before the clock for setup, held after it for hold, in seconds.
+
+    steering is a constrained input with the levels of the other inputs, the data pin by default.
+    """
+    pin, side = steering or cell.constrained[0]
     _, _, load = limits.point()
     setting = Setting(clock_slew, data_slew, load, lead(clock_slew, data_slew), decks.ramp(clock_slew) + 3e-9, tolerance)
-    control = constraint_control(cell, corner, setting, kind, edge)
-    deck = decks.flop_deck(cell, corner, setting, control,
-                           f"{kind} of {cell.name}, data {edge}, clock slew {clock_slew * 1e12:.4g} ps, data slew {data_slew * 1e12:.4g} ps")
-    return bisected(runner.run(cell.kit, deck, f"{cell.name}-{kind}-{edge}"), f"{cell.name} {kind} {edge}")
+    control = constraint_control(cell, corner, setting, kind, edge, (pin, side))
+    state = "".join(f" {name}={level}" for name, level in side.items())
+    title = (f"{kind} of {cell.name} {pin}{state}, data {edge}, clock slew {clock_slew * 1e12:.4g} ps, "
+             f"data slew {data_slew * 1e12:.4g} ps")
+    deck = decks.flop_deck(cell, corner, setting, control, title, data_pin=pin, held=bench_levels(cell, pin, side))
+    return bisected(runner.run(cell.kit, deck, f"{cell.name}-{kind}-{pin}-{edge}"), f"{cell.name} {pin} {kind} {edge}")
 
 
 def bisected(log, what):
@@ -253,16 +358,34 @@ def bisected(log, what):
 
 
 def constraint_tables(cell, corner, slews=CONSTRAINT_SLEWS):
-    jobs = [(cell, corner, kind, edge, clock_slew, data_slew)
-            for kind in ("setup", "hold") for edge in ("rise", "fall") for clock_slew in slews for data_slew in slews]
+    """Setup and hold tables of every constrained input, keyed (pin, kind, rise_constraint or fall_constraint).
+
+    Where a pin is searched in several side states, each entry is the largest, so that it holds in every state.
+    """
+    jobs = [(cell, corner, kind, edge, clock_slew, data_slew, decks.PRODUCTION, steering)
+            for steering in cell.constrained for kind in ("setup", "hold") for edge in ("rise", "fall")
+            for clock_slew in slews for data_slew in slews]
     values = runner.parallel(constraint, jobs, f"{cell.name} setup and hold")
-    found = dict(zip([job[2:] for job in jobs], values))
+    found = {}
+    for job, value in zip(jobs, values):
+        pin = job[-1][0]
+        found.setdefault((pin, *job[2:6]), []).append(value)
     tables = {}
-    for kind in ("setup", "hold"):
-        for edge in ("rise", "fall"):
-            matrix = np.array([[found[kind, edge, clock_slew, data_slew] for data_slew in slews] for clock_slew in slews])
-            tables[kind, f"{edge}_constraint"] = {"index_1": list(slews), "index_2": list(slews), "values": matrix}
+    for pin in dict.fromkeys(pin for pin, _ in cell.constrained):
+        for kind in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                matrix = np.array([[largest(found[pin, kind, edge, clock_slew, data_slew]) for data_slew in slews]
+                                   for clock_slew in slews])
+                tables[pin, kind, f"{edge}_constraint"] = {"index_1": list(slews), "index_2": list(slews),
+                                                           "values": matrix}
     return tables
+
+
+def largest(values):
+    """The strictest of a pin's constraints over its side states."""
+    if not values:
+        raise TableError("no side state of the pin was searched")
+    return max(values)
 
 
 def pin_capacitance(cell, corner, pin, tolerance=decks.PRODUCTION):

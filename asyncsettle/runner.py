@@ -1,10 +1,13 @@
 """ngspice runs and their cache"""
 
 import concurrent.futures
+import contextlib
 import ctypes
 import hashlib
+import json
 import os
 import re
+import resource
 import shutil
 import signal
 import sys
@@ -18,6 +21,7 @@ BUILD = ROOT / "build"
 CACHE_VERSION = "1"
 FRESH = "ASYNCSETTLE_FRESH"
 WORKERS = "ASYNCSETTLE_WORKERS"
+STATS = "ASYNCSETTLE_STATS"
 STARTED = time.monotonic()
 PR_SET_PDEATHSIG = 1
 
@@ -99,7 +103,9 @@ def run(kit, deck, name, use_cache=True):
     digest = key(kit, deck)
     cached = BUILD / "cache" / digest[:2] / f"{digest}.log"
     if use_cache and not fresh() and cached.is_file():
-        return cached.read_text()
+        log = cached.read_text()
+        _record(name, log, True, 0.0, 0.0)
+        return log
     launcher = simulator()
 
     # Give every run its own folder, because another process may be running the same deck
@@ -110,11 +116,13 @@ def run(kit, deck, name, use_cache=True):
     os.environ.update({name: value for name, value in kit.environment().items() if name in ("PDK", "PDK_ROOT")})
 
     # Run ngspice, dropping the folder of a run that was stopped
+    started, used = time.monotonic(), _child_seconds()
     try:
         code = launcher.run(folder / "deck.sp", cwd=folder, exe_log=True)
     except (KeyboardInterrupt, Stopped):
         shutil.rmtree(folder, ignore_errors=True)
         raise
+    seconds, wall = _child_seconds() - used, time.monotonic() - started
 
     log = "\n".join(text.read_text(errors="replace") for text in (folder / "deck.log", folder / "deck.exe.log") if text.is_file())
     found = errors(log)
@@ -128,7 +136,31 @@ def run(kit, deck, name, use_cache=True):
     partial.write_text(log)
     os.replace(partial, cached)
     shutil.rmtree(folder)
+    _record(name, log, False, seconds, wall)
     return log
+
+
+def _child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _record(name, log, cached, seconds, wall):
+    """Append one line per run to the file named by ASYNCSETTLE_STATS, where it is set.
+
+    ngspice prints one 'No. of Data Rows' line at the end of every transient, so counting them counts the
+    transients of the deck. The CPU seconds are those of the finished ngspice child, which is exact because
+    a worker runs one deck at a time.
+    """
+    path = os.environ.get(STATS)
+    if not path:
+        return
+    entry = {"name": name, "cached": cached, "transients": log.count("No. of Data Rows"),
+             "cpu_seconds": round(seconds, 3), "wall_seconds": round(wall, 3)}
+
+    # Write each line in one call, because several workers append to the same file
+    with open(path, "a") as handle:
+        handle.write(json.dumps(entry) + "\n")
 
 
 def workers():
@@ -190,19 +222,59 @@ def _stop_pool(pool):
         signal.pthread_sigmask(signal.SIG_SETMASK, masked)
 
 
+def _pool(count):
+    return concurrent.futures.ProcessPoolExecutor(max_workers=count, initializer=_start_worker,
+                                                  initargs=(os.getpid(),))
+
+
+def _collect(pool, function, jobs, what):
+    results = [None] * len(jobs)
+    futures = {pool.submit(_job, function, job): at for at, job in enumerate(jobs)}
+    try:
+        for count, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            results[futures[future]] = future.result()
+            progress(f"{what}: {count} of {len(jobs)} done")
+    except BaseException:
+        # Drop this call's queued jobs, because a shared pool goes on serving the other threads
+        for future in futures:
+            future.cancel()
+        raise
+    return results
+
+
+_shared = None
+
+
+@contextlib.contextmanager
+def shared_pool():
+    """One pool for every parallel call made inside it, from any thread, so that cells run side by side share the cores."""
+    global _shared
+    count = workers()
+    pool = _pool(count)
+
+    # Start every worker before other threads submit, because forking while another thread holds a lock can hang the child
+    try:
+        list(pool.map(time.sleep, [0.2] * count))
+        _shared = pool
+        yield pool
+    except BaseException:
+        _stop_pool(pool)
+        raise
+    finally:
+        _shared = None
+    pool.shutdown()
+
+
 def parallel(function, jobs, what):
     """Run jobs (argument tuples) on one worker a core, in order of the list, and report progress."""
     jobs = list(jobs)
     if not jobs:
         return []
-    results = [None] * len(jobs)
-    pool = concurrent.futures.ProcessPoolExecutor(max_workers=min(workers(), len(jobs)),
-                                                  initializer=_start_worker, initargs=(os.getpid(),))
+    if _shared is not None:
+        return _collect(_shared, function, jobs, what)
+    pool = _pool(min(workers(), len(jobs)))
     try:
-        futures = {pool.submit(_job, function, job): at for at, job in enumerate(jobs)}
-        for count, future in enumerate(concurrent.futures.as_completed(futures), 1):
-            results[futures[future]] = future.result()
-            progress(f"{what}: {count} of {len(jobs)} done")
+        results = _collect(pool, function, jobs, what)
     except BaseException:
         _stop_pool(pool)
         raise

@@ -109,6 +109,40 @@ def test_arcs_follow_the_function(cell):
     assert set(found["RESET_B", "min_pulse_width"]["tables"]) == {"fall_constraint"}
 
 
+def test_preset_pin_of_the_scan_flip_flop():
+    print("clear: sg13g2_sdfbbp_1 has RESET_B as clear and SET_B as preset, both asserted low, clear first")
+    scan = cells.load("sg13g2_sdfbbp_1")
+    assert clear.roles(scan) == ["clear", "preset"]
+    assert clear.clear_pin(scan, "preset") == ("SET_B", True)
+    assert clear.roles(cells.load("sky130_fd_sc_hd__dlxtp_1")) == []
+
+
+def test_forced_levels_of_clear_and_preset():
+    print("clear: a clear drives Q low and Q_N high, a preset the reverse")
+    scan = cells.load("sg13g2_sdfbbp_1")
+    assert [clear.forced_high(scan, pin, "clear") for pin in ("Q", "Q_N")] == [False, True]
+    assert [clear.forced_high(scan, pin, "preset") for pin in ("Q", "Q_N")] == [True, False]
+
+
+def test_preset_arcs_follow_the_function():
+    print("clear: SET_B gives Q a preset arc and Q_N a clear arc, with its own recovery, removal and pulse width")
+    scan = cells.load("sg13g2_sdfbbp_1")
+    delay = {(pin, kind): flat_table(1e-10) for pin in ("Q", "Q_N")
+             for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    constraints = {"recovery": flat_table(0.3e-10), "removal": flat_table(0.4e-10),
+                   "width": {"index_1": [1e-11, 5e-10], "values": np.array([1.1e-10, 2.3e-10])}}
+    found = {(arc["pin"], arc["timing_type"]): arc for arc in clear.arcs(scan, delay, constraints, "preset")}
+    assert set(found) == {("Q", "preset"), ("Q_N", "clear"), ("SET_B", "recovery_rising"),
+                          ("SET_B", "removal_rising"), ("SET_B", "min_pulse_width")}
+    assert found["Q", "preset"]["related_pin"] == "SET_B"
+    assert found["Q", "preset"]["timing_sense"] == "negative_unate"
+    assert set(found["Q", "preset"]["tables"]) == {"cell_rise", "rise_transition"}
+    assert found["Q_N", "clear"]["timing_sense"] == "positive_unate"
+    assert set(found["Q_N", "clear"]["tables"]) == {"cell_fall", "fall_transition"}
+    assert set(found["SET_B", "recovery_rising"]["tables"]) == {"rise_constraint"}
+    assert set(found["SET_B", "min_pulse_width"]["tables"]) == {"fall_constraint"}
+
+
 # Bench waveforms against hand calculation
 
 def clear_edges(cell, corner, bench, mode, times, parameters):

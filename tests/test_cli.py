@@ -69,7 +69,7 @@ def test_default_out_is_build_lib(calls, extracted):
 def test_attributes_only_applies_to_every_cell(calls, tmp_path, extracted):
     print("cli: --attributes-only is a flag that takes the tables of every named cell from lib/")
     assert run_cli(["characterise", *CELLS, "--attributes-only", "--out", str(tmp_path)]) == 0
-    assert [call["cell"] for call in calls] == CELLS
+    assert sorted(call["cell"] for call in calls) == sorted(CELLS)
     for call in calls:
         cell = cells.load(call["cell"])
         assert call["reuse"] == characterise.library_path(cell, cell.kit.corner(call["corner"]))
@@ -95,3 +95,12 @@ def test_cell_named_twice_runs_once(calls, tmp_path, extracted):
     print("cli: a cell named twice is characterised once")
     assert run_cli(["characterise", CELLS[0], CELLS[0], "--out", str(tmp_path)]) == 0
     assert [call["cell"] for call in calls] == [CELLS[0]]
+
+
+@pytest.mark.parametrize("text", ["sky130_fd_sc_hd__dfxtp_1:rise,nocell:fall", "sky130_fd_sc_hd__dfxtp_1:rise,"
+                                  "sky130_fd_sc_hd__dlxtp_1", ""])
+def test_convergence_list_is_checked_whole(text, tmp_path, capsys):
+    print(f"cli: --convergence {text!r} is refused before anything runs")
+    assert run_cli(["check", str(characterise.LIBRARY / "sky130hd" / "sky130_fd_sc_hd__dfxtp_1__tt.lib"),
+                    "--convergence", text, "--report", str(tmp_path / "report.csv")]) == 2
+    assert not (tmp_path / "report.csv").exists()

@@ -99,6 +99,11 @@ def test_coarse_stage_ends_wide_of_the_rounding_step():
 
 class _Named:
     name = "made-up cell"
+    is_latch = False
+
+
+class _Latch(_Named):
+    is_latch = True
 
 
 def test_short_window_is_lengthened_then_refused(monkeypatch):
@@ -133,3 +138,19 @@ def test_short_window_is_lengthened_then_refused(monkeypatch):
     monkeypatch.setattr(direct, "WINDOW_RETRIES", 0)
     with pytest.raises(direct.MethodError):
         direct.characterise_edge(_Named(), None, "rise", normal, 10e-12)
+
+
+def test_latch_td_is_the_transparent_delay_less_s0(monkeypatch):
+    print("direct: a latch's td is its transparent D-to-Q delay less s0, at the band and at 50 %")
+    found = direct.Balance(4e-11, 1e-18, 10, 11)
+    monkeypatch.setattr(direct, "balance", lambda cell, corner, edge, window, tolerance=None: found)
+    monkeypatch.setattr(direct, "grid", lambda cell, corner, edge, balance, window, tolerance=None: [
+        {"dt": offset, "captured": True, "delay": value, "delay_50": value - 20e-12}
+        for offset, value in zip(direct.grid_offsets(), synthetic(direct.grid_offsets()))])
+    normal = direct.Normal(TD + found.s0 - 30e-12, TD + found.s0)
+    result = direct.characterise_edge(_Latch(), None, "rise", normal, TAU)
+    print(f"  transparent {normal.at_band * 1e12:.2f} ps, s0 {found.s0 * 1e12:.2f} ps, td {result.td * 1e12:.2f} ps")
+    assert result.td == pytest.approx(TD, abs=1e-18) and result.td_50 == pytest.approx(TD - 30e-12, abs=1e-18)
+    assert result.tw == pytest.approx(TW, rel=1e-3)
+    flop = direct.characterise_edge(_Named(), None, "rise", normal, TAU)
+    assert flop.td == normal.at_band

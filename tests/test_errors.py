@@ -168,7 +168,7 @@ def test_method_failure_is_one_line(error, tmp_path, monkeypatch, capsys, extrac
 
     monkeypatch.setattr(characterise, "run", fail)
     assert run_cli(["characterise", CELL, "--out", str(tmp_path / "lib")]) == 1
-    assert one_line(capsys) == f"asyncsettle: {error}"
+    assert one_line(capsys) == f"asyncsettle: {CELL}: {error}"
 
 
 @pytest.mark.parametrize("argv", [["characterise"], ["characterise", CELL, "--outt", "x"], ["nocommand"]])

@@ -72,3 +72,63 @@ def test_refinement_picks_the_axis_that_misses():
     column = [(None, None, 3.0, load) for load in (15.0, 30.0)]
     assert nldm.refinement(slews, loads, column) == ({3.0}, set())
     assert nldm.refinement(slews, loads, [(None, None, 6.0, 30.0)]) == ({6.0}, {30.0})
+
+
+def scan_cell():
+    return cells.load("sg13g2_sdfbbp_1")
+
+
+def test_steering_follows_the_scan_function():
+    print("nldm: the stored bit follows D, SCD with SCE high, and SCE or its complement with D and SCD apart")
+    cell = scan_cell()
+    assert [nldm.steering_sense(cell, pin, side) for pin, side in cell.constrained] == [1, 1, 1, -1]
+    assert nldm.steering_sense(cells.load("sg13g2_dlhq_1"), "D", {}) == 1
+
+
+def test_steering_refuses_a_pin_that_does_not_steer():
+    print("nldm: SCD with SCE held low steers nothing, so its search is refused")
+    with pytest.raises(nldm.TableError, match="does not depend on SCD"):
+        nldm.steering_sense(scan_cell(), "SCD", {})
+
+
+@pytest.mark.parametrize("expression", ["(SCE*SCD", "SCE ^ SCD", "SCE*SCX", "IQ"])
+def test_garbled_function_is_refused(expression):
+    print(f"nldm: the function {expression!r} is refused, not evaluated")
+    cell = scan_cell()
+    broken = cells.Cell(**{**cell.__dict__, "liberty": {**cell.liberty, "next_state": expression}})
+    with pytest.raises(nldm.TableError):
+        nldm.steering_sense(broken, "D", {})
+
+
+def test_bench_levels_drive_every_other_input():
+    print("nldm: a scan bench drives D, SCD, SET_B and RESET_B, and leaves the moving pin to the data source")
+    assert nldm.bench_levels(scan_cell(), "SCE", {"D": "0", "SCD": "vdd"}) == {
+        "D": "0", "SCD": "vdd", "SET_B": "vdd", "RESET_B": "vdd"}
+    assert nldm.bench_levels(scan_cell(), "D", {}) == {"SCE": "0", "SCD": "0", "SET_B": "vdd", "RESET_B": "vdd"}
+
+
+def test_largest_constraint_in_either_order():
+    print("nldm: the written constraint is the larger of two side states, in either order")
+    assert nldm.largest([12e-12, 30e-12]) == 30e-12
+    assert nldm.largest([30e-12, 12e-12]) == 30e-12
+    assert nldm.largest([-40e-12, -25e-12]) == -25e-12
+    with pytest.raises(nldm.TableError):
+        nldm.largest([])
+
+
+def test_latch_arcs_take_the_opening_edge():
+    print("nldm: a latch's GATE-to-Q arc is the opening edge, a flip-flop's the decision edge")
+    assert nldm.clock_arc_edge(cells.load("sky130_fd_sc_hd__dlxtp_1")) == "rise"
+    assert nldm.clock_arc_edge(cells.load("sky130_fd_sc_hd__dfxtp_1")) == "rise"
+
+
+@pytest.mark.parametrize("entry, problem", [('pin = "SCX"', "lacks"), ('pin = "SCD"\nside = {SCE = "1.2"}', "level"),
+                                            ('pin = "SCD"\nside = {SCY = "vdd"}', "lacks")])
+def test_constrained_entry_is_checked(entry, problem, tmp_path, monkeypatch):
+    print(f"nldm: a constrained entry with a wrong {problem.split()[0]} is refused when the cell is loaded")
+    text = (cells.CELLS / "sg13g2_sdfbbp_1.toml").read_text()
+    text = text.replace('[[constrained]]\npin = "SCD"\nside = {SCE = "vdd"}', f"[[constrained]]\n{entry}", 1)
+    (tmp_path / "sg13g2_sdfbbp_1.toml").write_text(text)
+    monkeypatch.setattr(cells, "CELLS", tmp_path)
+    with pytest.raises(cells.CellError, match=problem):
+        cells.load("sg13g2_sdfbbp_1")

@@ -1,5 +1,7 @@
 """Worker pool, progress lines and the cache"""
 
+import concurrent.futures
+import json
 import os
 import re
 import signal
@@ -167,3 +169,56 @@ def test_stopping_the_main_process_ends_every_worker(stop, tmp_path, extracted):
         if main.poll() is None:
             main.kill()
             main.wait()
+
+
+# Shared pool and run records
+
+TRANSIENTS = "* record probe\nv1 a 0 pulse(0 1 1n 1n 1n 5n 10n)\nr1 a 0 1k\n.control\ntran 1n 20n\ntran 1n 10n\n.endc\n.end\n"
+
+
+def worker_pid(at):
+    time.sleep(0.05)
+    return at, os.getpid()
+
+
+def fail_at(at):
+    if at == 3:
+        raise RuntimeError("planned failure")
+    time.sleep(0.2)
+    return at
+
+
+def test_shared_pool_serves_every_thread(monkeypatch):
+    print("runner: two threads inside one shared pool get their own results, in order, from the same workers")
+    monkeypatch.setenv(runner.WORKERS, "2")
+    with runner.shared_pool() as pool, concurrent.futures.ThreadPoolExecutor(2) as threads:
+        workers = set(pool._processes)
+        calls = [threads.submit(runner.parallel, worker_pid, [(at,) for at in range(start, start + 6)], f"thread {start}")
+                 for start in (0, 100)]
+        found = [call.result() for call in calls]
+    assert [at for at, _ in found[0]] == list(range(6)) and [at for at, _ in found[1]] == list(range(100, 106))
+    assert {pid for results in found for _, pid in results} <= workers
+
+
+def test_shared_pool_failure_leaves_the_pool_serving(monkeypatch):
+    print("runner: a failed job in a shared pool fails its own call, and the pool still runs the next call")
+    monkeypatch.setenv(runner.WORKERS, "2")
+    with runner.shared_pool():
+        with pytest.raises(RuntimeError, match="planned failure"):
+            runner.parallel(fail_at, [(at,) for at in range(12)], "failing call")
+        assert runner.parallel(fail_at, [(0,), (1,)], "next call") == [0, 1]
+
+
+def test_run_records_transients_and_cache(tmp_path, monkeypatch):
+    print("runner: with ASYNCSETTLE_STATS set, each run appends its transients, its CPU time and whether it was cached")
+    monkeypatch.setattr(runner, "BUILD", tmp_path / "build")
+    monkeypatch.delenv(runner.FRESH, raising=False)
+    stats = tmp_path / "runs.jsonl"
+    monkeypatch.setenv(runner.STATS, str(stats))
+    kit = kits.kit("sky130hd")
+    runner.run(kit, TRANSIENTS, "probe-fresh")
+    runner.run(kit, TRANSIENTS, "probe-cached")
+    first, second = [json.loads(line) for line in stats.read_text().splitlines()]
+    assert (first["name"], first["cached"], first["transients"]) == ("probe-fresh", False, 2)
+    assert first["cpu_seconds"] >= 0 and first["wall_seconds"] > 0
+    assert (second["name"], second["cached"], second["transients"], second["cpu_seconds"]) == ("probe-cached", True, 2, 0)
