@@ -244,7 +244,7 @@ def test_miss_leaves_the_published_library(tmp_path, capsys):
         cli.main(["check", str(garbled), "--publish", str(published), "--report", str(tmp_path / "report.csv")])
     assert stopped.value.code == 1
     assert target.read_bytes() == COMMITTED["sky130hd"].read_bytes()
-    assert sorted(path.name for path in published.rglob("*.lib")) == sorted(path.name for path in COMMITTED.values())
+    assert sorted(path.name for path in published.rglob("*.lib")) == sorted(path.name for path in (checks.ROOT / "lib").rglob("*.lib"))
     lines = capsys.readouterr().out.splitlines()
     assert any(line.startswith("sky130hd:liberty:sky130_fd_sc_hd__dfxtp_1/tt/present   cannot be checked: ")
                and "fortnight" in line for line in lines)

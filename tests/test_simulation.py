@@ -117,7 +117,7 @@ def test_band_figures_against_a_second_simulation(cell, written, edge):
     clock_slew, data_slew, load = limits.point()
 
     # Normal capture, data 1 ns ahead
-    normal = Setting(clock_slew, data_slew, load, direct.NORMAL_OFFSET, 3e-9)
+    normal = Setting(clock_slew, data_slew, load, direct.NORMAL_OFFSET, 3e-9, decks.DIRECT)
     parameters = {"sc": number(direct.NORMAL_OFFSET), "sk": "0", "fq": "0", "dt": "0"}
     half, band = crossings(cell, corner, normal, edge, [("normal", parameters)], f"second-normal-{edge}")["normal"]
     print(f"  normal: 50 % {half * 1e12:.2f} ps, band {band * 1e12:.2f} ps; written {model['td_50'] * 1e12:.2f} ps "
@@ -127,7 +127,7 @@ def test_band_figures_against_a_second_simulation(cell, written, edge):
     assert band - half == pytest.approx(model["td"] - model["td_50"], abs=1e-12)
 
     # Two fitted grid points on the late side
-    late = Setting(clock_slew, data_slew, load, direct.BRACKET[1], model["window"])
+    late = Setting(clock_slew, data_slew, load, direct.BRACKET[1], model["window"], decks.DIRECT)
     ends = (model["fit_low"], model["fit_high"])
     runs = [(f"{offset!r}", {"sc": number(model["balance"]), "sk": "0", "fq": "0", "dt": number(offset)}) for offset in ends]
     found = crossings(cell, corner, late, edge, runs, f"second-late-{edge}")
