@@ -19,6 +19,12 @@ def written(cell, corner):
     return liberty.read(characterise.library_path(cell, corner))
 
 
+def latch_model():
+    """The latch, its corner, the measurement point and the attributes of its committed library."""
+    cell, corner = load(LATCH)
+    return cell, corner, limits.point(), written(cell, corner)["attributes"]
+
+
 def measured(cell, corner, setting, points, measures, name, **deck_options):
     """Run points (label, parameters) on a bench and return each record of the given measure lines."""
     tran, _ = decks.transient(setting)
@@ -36,9 +42,7 @@ def measured(cell, corner, setting, points, measures, name, **deck_options):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_latch_holds_through_the_window(extracted, edge):
     print(f"latch: {LATCH} stores the old level, closes its gate and holds the new one through the window, data {edge}")
-    cell, corner = load(LATCH)
-    clock_slew, data_slew, load_farads = limits.point()
-    model = written(cell, corner)["attributes"]
+    cell, corner, (clock_slew, data_slew, load_farads), model = latch_model()
     setting = Setting(clock_slew, data_slew, load_farads, direct.NORMAL_OFFSET, model[f"metastability_window_{edge}"],
                       decks.DIRECT)
     first_rise, first_fall, gate_edge, stop = setting.times()
@@ -73,9 +77,7 @@ def test_latch_holds_through_the_window(extracted, edge):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_latch_td_by_hand(extracted, edge):
     print(f"latch: td of {LATCH}, data {edge}, as the transparent D-to-Q delay of a separate run less s0")
-    cell, corner = load(LATCH)
-    clock_slew, data_slew, load_farads = limits.point()
-    model = written(cell, corner)["attributes"]
+    cell, corner, (clock_slew, data_slew, load_farads), model = latch_model()
     s0, td = model[f"metastability_balance_{edge}"], model[f"metastability_td_{edge}"]
 
     # Move the data 3 ns before the gate closes, three times the method's lead, and read its band exit directly
@@ -128,15 +130,16 @@ def test_scan_enable_selects_the_scan_data(extracted):
     assert outcomes == {"SCD-vdd": True, "D-vdd": False, "SCD-0": False, "D-0": True}
 
 
-def test_latch_setup_entry_at_tight_tolerances(extracted):
-    print(f"latch: one setup entry of {LATCH} reproduced at tight tolerances within the limit")
+@pytest.mark.parametrize("kind, edge, column", [("setup", "fall", 1), ("hold", "rise", 0)])
+def test_latch_constraint_entry_at_tight_tolerances(extracted, kind, edge, column):
+    print(f"latch: one {kind} entry of {LATCH}, data {edge}, reproduced at tight tolerances within the limit")
     cell, corner = load(LATCH)
-    arc = next(arc for arc in written(cell, corner)["arcs"] if arc["timing_type"] == "setup_falling")
-    table = arc["tables"]["fall_constraint"]
-    clock_slew, data_slew = table["index_1"][1], table["index_2"][1]
-    stated = table["values"][1][1]
-    tight = nldm.constraint(cell, corner, "setup", "fall", clock_slew, data_slew, tolerance=decks.TIGHT)
-    print(f"  setup {stated * 1e12:.3f} ps written, {tight * 1e12:.3f} ps at tight tolerances")
+    arc = next(arc for arc in written(cell, corner)["arcs"] if arc["timing_type"] == f"{kind}_falling")
+    table = arc["tables"][f"{edge}_constraint"]
+    clock_slew, data_slew = table["index_1"][1], table["index_2"][column]
+    stated = table["values"][1][column]
+    tight = nldm.constraint(cell, corner, kind, edge, clock_slew, data_slew, tolerance=decks.TIGHT)
+    print(f"  {kind} {stated * 1e12:.3f} ps written, {tight * 1e12:.3f} ps at tight tolerances")
     assert abs(tight - stated) <= TABLE["liberty"]["setup_second_simulation_ps"] * 1e-12
 
 
@@ -147,18 +150,6 @@ def test_latch_hold_watches_the_band_edge(sense, extreme, level):
     lines = nldm.latch_hold_check(corner, "q", sense, 1e-9, 4e-9)
     assert f"excursion {extreme} v(q) from={number(1e-9)}" in lines[0]
     assert lines[1].endswith(f"{'gt' if sense > 0 else 'lt'} {number(level * corner.vdd)}")
-
-
-def test_latch_hold_entry_at_tight_tolerances(extracted):
-    print(f"latch: one hold entry of {LATCH} reproduced at tight tolerances within the limit")
-    cell, corner = load(LATCH)
-    arc = next(arc for arc in written(cell, corner)["arcs"] if arc["timing_type"] == "hold_falling")
-    table = arc["tables"]["rise_constraint"]
-    clock_slew, data_slew = table["index_1"][1], table["index_2"][0]
-    stated = table["values"][1][0]
-    tight = nldm.constraint(cell, corner, "hold", "rise", clock_slew, data_slew, tolerance=decks.TIGHT)
-    print(f"  hold {stated * 1e12:.3f} ps written, {tight * 1e12:.3f} ps at tight tolerances")
-    assert abs(tight - stated) <= TABLE["liberty"]["setup_second_simulation_ps"] * 1e-12
 
 
 def test_set_and_clear_together_drive_q_high(extracted):
