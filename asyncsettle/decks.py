@@ -42,9 +42,10 @@ class Tolerance:
 PRODUCTION = Tolerance(1e-4, 4.9937e-12)
 TIGHT = Tolerance(1e-6, 0.99873e-12)
 
-# The direct method runs at a fifth of those steps, because its balance point follows the data edge's
-# passage through the open latch, and a 5 ps step left s0 up to 0.8 ps from its converged value.
-DIRECT = Tolerance(1e-4, 0.99873e-12)
+# The direct method runs at a fifth of the step, because s0 follows the data edge's passage through the
+# open master and a 5 ps step left it up to 0.8 ps from its converged value. At that step it also needs
+# reltol 1e-6, because with 1e-4 the resolution times below dt = 1e-14 s scattered by several ps.
+DIRECT = Tolerance(1e-6, 0.99873e-12)
 DIRECT_TIGHT = Tolerance(1e-6, 0.19873e-12)
 
 
