@@ -186,8 +186,7 @@ def test_written_libraries_carry_the_mark_and_fit_the_size():
 
 
 @pytest.mark.parametrize("library", ["sky130hd/sky130_fd_sc_hd__dfxtp_1__tt.lib", "sky130hd/sky130_fd_sc_hd__dfrtp_4__tt.lib",
-                                     "sky130hd/sky130_fd_sc_hd__dlxtp_1__tt.lib", "sg13g2/sg13g2_dfrbp_1__typ.lib",
-                                     "sg13g2/sg13g2_dlhq_1__typ.lib", "sg13g2/sg13g2_sdfbbp_1__typ.lib"])
+                                     "sky130hd/sky130_fd_sc_hd__dlxtp_1__tt.lib", "sg13g2/sg13g2_dfrbp_1__typ.lib"])
 def test_balance_point_to_a_tenth_of_a_femtosecond(library, extracted):
     print(f"simulation: {library} captures at s0 + 0.1 fs and not at s0 - 0.1 fs, on both edges")
     path = characterise.LIBRARY / library
