@@ -238,3 +238,65 @@ Second simulations of the latches showed their outputs drifting through 50 % whi
      - medium
      - The early side is fitted with the late side's tau fixed and referenced to the late side's td at the band. On both committed cells no early-side run left the band, so neither has an early window. Writing and playing back the early window comes with the MTBF tool.
      - tests/test_reading.py, early side that resolves like the late side; asyncsettle:mtbf:tool in signoff/pending for the written attribute
+
+Review of the four new cells
+----------------------------
+
+The direct method, tables and Liberty groups were extended to sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__dlxtp_1, sg13g2_dlhq_1 and sg13g2_sdfbbp_1. The changes to the plan are these. The direct method runs at a maximum step of 0.99873 ps, with a tight rerun at 0.19873 ps (the review saw reltol 1e-4 at that step, and reltol 1e-6 came after it, see case 29). A latch runs on the flip-flop bench with its clock inverted, and its td is the transparent D-to-Q delay less s0. The 50 % figures and c are read on the capture side. A latch has GATE-to-Q and D-to-Q tables, and its setup and hold are judged on its D-to-Q delay and on the band edge. The scan inputs are searched in the side states that make them steer the stored bit. A preset pin gets the benches of a clear pin. Cells are characterised side by side on one shared pool. One fresh review saw only the issue and the changed plan, by reading, and ran nothing. Its findings were then worked against the built code and the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The finer step and a CI sample of five rebuilt cells would take CI on two cores well past 60 minutes, by the plan's own figures scaled three times.
+     - high
+     - CI rebuilds dfxtp_1 completely and the metastability attributes of one flip-flop and one latch (sg13g2_dfrbp_1, sky130_fd_sc_hd__dlxtp_1). The own check plays back every committed library and reruns one latch edge at tight tolerances. The main job reruns four edges. On two cores `.ci/run` took 1467 s on a clean clone of 286ec6e.
+     - the two-core CI timing in doc/user_guide.md
+   * - 28
+     - Setup and hold stay at the 5 ps step, while the 10 % push-out lies a few ps past s0, which moved by up to 0.78 ps with the step.
+     - medium
+     - Kept at 5 ps. One setup entry and one hold entry of dlxtp_1 are reproduced at the 1 ps step within the 1 ps limit (0.14 ps and 0.29 ps apart), besides the setup entry of dfxtp_1.
+     - tests/test_latch.py, latch setup and hold entries at tight tolerances
+   * - 29
+     - The convergence limits cover s0 and tau, but Tw moved most with the step (+5 % on dfxtp_1 rising, +9 % on dfrbp_1 falling), and no SG13G2 edge was rerun.
+     - medium
+     - The rerun of four edges found the cause. At reltol 1e-4 and the 1 ps step the readings of dfrbp_1, data falling, scattered by several ps below dt = 1e-14 s, and its Tw refitted from the unseen points missed the 1 ps bound by 0.54 ps (sg13g2_sdfbbp_1, data falling, by 0.50 ps). reltol 1e-5 scattered the same way, and reltol 1e-6 gave a smooth line that the 0.2 ps rerun matched within 0.01 % in tau. The direct method now runs at reltol 1e-6. The convergence rerun reports Tw as well (tw_tight_ps), and the main job reruns dfxtp_1 rising, dlxtp_1 rising, dfrbp_1 falling and dlhq_1 falling. No Tw limit is added, because spec/limits.toml is locked.
+     - reports/metastability.csv, tight columns
+   * - 30
+     - The sweep, the chain bench and the supply sweep have no step rule, and a 5 ps step there would show up as a difference from the direct constants.
+     - medium
+     - Every deck that is compared with the direct constants takes the direct method's step. The dense breakpoint source was not taken, because a corner just before a data corner stopped ngspice.
+     - asyncsettle:sweep:*, asyncsettle:mtbf:chain and asyncsettle:supply:* in signoff/pending
+   * - 31
+     - On sg13g2_dlhq_1, data rising, the written tau and Tw come from the non-capturing side (tau 65.6 ps), while the capture side alone gives about 53 ps, and the 50 % figures come from the capture side.
+     - high
+     - Reported as a finding with both sides' figures, which `asyncsettle characterise` prints and keeps in build/fits. metastability_side is -1 for that edge, and the own check's hand calculation reads the fitted side from it. The early window, which is the capture side's here, is not written until the MTBF tool, which must then pair it with its own tau.
+     - doc/user_guide.md, Results; asyncsettle:mtbf:tool in signoff/pending
+   * - 32
+     - A latch's hold taken as a 10 % push-out of its last 50 % crossing is a 50 % glitch criterion, because a data edge after the close moves the output only as a glitch.
+     - medium
+     - A latch's hold trial passes only where the output stays beyond the band edge, within 10 % of its rail, from the closing edge on.
+     - tests/test_latch.py, band-edge lines in both senses and one hold entry at tight tolerances
+   * - 33
+     - clear_preset_var1 H and clear_preset_var2 L rested on one node of the netlist.
+     - medium
+     - A bench with SET_B and RESET_B both low, CLK low and high and D 0 and 1, shows Q high and Q_N low in all four cases.
+     - tests/test_latch.py, set and clear together
+   * - 34
+     - One worker's death breaks the shared pool, and every cell then fails.
+     - low
+     - Kept. A broken pool is a failure of the whole run, which exits 1 with every cell named. The CPU seconds of each run are taken inside its worker, which runs one deck at a time.
+     - tests/test_runner.py, shared pool tests
+   * - 35
+     - td and s0 of a latch could come from different gate histories.
+     - low
+     - Both come from the same bench sequence (gate open from the start, closed, reopened, data, closing edge). A run of the gate closed at the start and opened as the last edge gave a transparent delay 1 ps to 2 ps shorter, drifting by 0.9 ps between 0.3 ns and 4 ns after the opening, so the hand calculation uses the method's sequence with a 3 ns lead.
+     - tests/test_latch.py, latch td by hand
+
+The make at fe39a38 then left two cells out of lib/, each with its row in signoff/pending. sg13g2_dlhq_1, data falling, missed the convergence of tau (2.03 % against 2 %), because its readings scatter below about 1.3e-15 s even at reltol 1e-6. sg13g2_sdfbbp_1, data falling, missed Tw refitted from the unseen points (1.50 ps against 1 ps), because its window is 68.3 ps and its log line bends within the fitted range up to Tw / 10. It missed by the same amount at the 5 ps step, so the step is not the cause. Neither bound was eased, and neither fit range was moved to pass.

@@ -154,3 +154,18 @@ def test_latch_td_is_the_transparent_delay_less_s0(monkeypatch):
     assert result.tw == pytest.approx(TW, rel=1e-3)
     flop = direct.characterise_edge(_Named(), None, "rise", normal, TAU)
     assert flop.td == normal.at_band
+
+
+def test_other_side_is_fitted_with_its_own_tau():
+    print("direct: the side that is not fitted gets its own tau and Tw, or none where its runs never leave the band")
+    offsets = direct.grid_offsets()
+    late = [{"dt": offset, "captured": True, "delay": value, "delay_50": value}
+            for offset, value in zip(offsets, synthetic(offsets))]
+    other = [{"dt": -offset, "captured": False, "delay": TD + 53e-12 * math.log(9e-12 / offset), "delay_50": None}
+             for offset in offsets]
+    tau, tw = direct.other_side(late + other, 1, TW, TD)
+    assert tau == pytest.approx(53e-12, rel=1e-9) and tw == pytest.approx(9e-12, rel=1e-9)
+    tau, tw = direct.other_side(other + late, -1, TW, TD)
+    assert tau == pytest.approx(TAU, rel=1e-9) and tw == pytest.approx(TW, rel=1e-9)
+    silent = [dict(row, delay=None) for row in other]
+    assert direct.other_side(late + silent, 1, TW, TD) == (None, None)

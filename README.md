@@ -1,17 +1,21 @@
 # asyncsettle
 
-asyncsettle measures the metastability resolution constant tau and the window Tw of open-kit flip-flops with ngspice, and writes them, together with clock-to-Q, setup/hold and clear tables, into one Liberty file per cell that OpenSTA and Yosys read. tau and Tw come from the direct balance-point method: the data-to-clock offset is bisected to the balance point s0, and the clock-to-Q delay, read where the output last leaves the band between 10 % and 90 % of the supply, is fitted on a logarithmic grid of offsets dt = s - s0 as tcq = td + tau ln(Tw / dt).
+asyncsettle measures the metastability resolution constant tau and the window Tw of open-kit flip-flops and latches with ngspice, and writes them, together with clock-to-Q (for a latch GATE-to-Q and D-to-Q), setup/hold and clear tables, into one Liberty file per cell that OpenSTA and Yosys read. tau and Tw come from the direct balance-point method: the data-to-clock offset is bisected to the balance point s0, and the clock-to-Q delay, read where the output last leaves the band between 10 % and 90 % of the supply, is fitted on a logarithmic grid of offsets dt = s - s0 as tcq = td + tau ln(Tw / dt). A latch decides at its closing edge (GATE falling).
 
 Every number comes from the project's own ngspice runs on the C-extracted layout netlists of the kits installed on this machine. No table is copied from a shipped library, and a failed run stops its job with deck and log kept.
 
 ## Cells
 
-| Cell | Kit | Corner | Library |
-|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | sky130hd | tt, 1.8 V, 25 C | lib/sky130hd/sky130_fd_sc_hd__dfxtp_1__tt.lib |
-| sg13g2_dfrbp_1 | ihp-sg13g2 | typ, 1.2 V, 25 C | lib/sg13g2/sg13g2_dfrbp_1__typ.lib, with the clear arcs, recovery, removal and pulse width of RESET_B |
+| Cell | Kit | Corner | Kind | Library |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | sky130hd | tt, 1.8 V, 25 C | flip-flop | lib/sky130hd/sky130_fd_sc_hd__dfxtp_1__tt.lib |
+| sky130_fd_sc_hd__dfrtp_4 | sky130hd | tt, 1.8 V, 25 C | flip-flop with clear | lib/sky130hd/sky130_fd_sc_hd__dfrtp_4__tt.lib |
+| sky130_fd_sc_hd__dlxtp_1 | sky130hd | tt, 1.8 V, 25 C | latch, open while GATE is high | lib/sky130hd/sky130_fd_sc_hd__dlxtp_1__tt.lib |
+| sg13g2_dfrbp_1 | ihp-sg13g2 | typ, 1.2 V, 25 C | flip-flop with clear | lib/sg13g2/sg13g2_dfrbp_1__typ.lib |
+| sg13g2_dlhq_1 | ihp-sg13g2 | typ, 1.2 V, 25 C | latch, open while GATE is high | none, it missed the convergence check |
+| sg13g2_sdfbbp_1 | ihp-sg13g2 | typ, 1.2 V, 25 C | scan flip-flop with set and clear | none, it missed the Tw check |
 
-The other cells of the design are listed in signoff/pending until they are built.
+The cells with a clear or preset pin carry its arcs, recovery, removal and pulse width. A cell that misses a check is left out of lib/ and stands in signoff/pending with its measured error, and reports/metastability.csv keeps its figures.
 
 ## Two commands
 
@@ -19,7 +23,7 @@ On a fresh machine of this kind (ngspice, OpenSTA, Yosys, Magic, Netgen, the kit
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python environment, extracts the netlists, characterises both cells on every core into build/lib, checks them, publishes those that pass into lib/ and writes reports/metastability.csv |
+| `make` | installs the Python environment, extracts the netlists, characterises the six cells side by side on every core into build/lib, checks them, publishes those that pass into lib/ and writes reports/metastability.csv |
 | `make test` | installs the Python environment, extracts the netlists and runs `build/venv/bin/python -m pytest -q tests` |
 
 On a clean clone of commit a6c9896, `make` took 598 s (10 min) on six cores (`taskset -c 2-7`, with a two-core CI run on the other two), with an empty cache. Simulation logs are cached under build/cache, so a second `make` with unchanged decks takes its results from the cache and took 2 s. To force fresh simulations, remove build/cache, or give `--fresh` to `asyncsettle characterise` and `asyncsettle check`.

@@ -1,6 +1,17 @@
 # asyncsettle user guide
 
-asyncsettle characterises flip-flops of the open kits with ngspice and writes one Liberty file per cell and corner. Besides the usual clock-to-Q and setup/hold tables, and the clear arcs, recovery, removal and pulse width of a cell with a clear pin, each file carries the metastability resolution constant tau and the window Tw of both output edges, measured by the direct balance-point method.
+asyncsettle characterises flip-flops and latches of the open kits with ngspice and writes one Liberty file per cell and corner. Besides the usual clock-to-Q (for a latch GATE-to-Q and D-to-Q) and setup/hold tables, and the arcs, recovery, removal and pulse width of each clear or preset pin, each file carries the metastability resolution constant tau and the window Tw of both output edges, measured by the direct balance-point method.
+
+| Cell | Kit | Kind | Decision edge | Held inputs |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | sky130hd | flip-flop | CLK rising | none |
+| sky130_fd_sc_hd__dfrtp_4 | sky130hd | flip-flop with clear | CLK rising | RESET_B high |
+| sky130_fd_sc_hd__dlxtp_1 | sky130hd | latch, open while GATE is high | GATE falling | none |
+| sg13g2_dfrbp_1 | ihp-sg13g2 | flip-flop with clear | CLK rising | RESET_B high |
+| sg13g2_dlhq_1 | ihp-sg13g2 | latch, open while GATE is high | GATE falling | none |
+| sg13g2_sdfbbp_1 | ihp-sg13g2 | scan flip-flop with set and clear | CLK rising | SCE low, SCD low, SET_B and RESET_B high |
+
+Each cell is described in cells/CELL.toml: its pins and their roles, the decision edge, the held inputs, the nodes of its master latch (the storage loop of a latch) and its Liberty function.
 
 ## The direct method
 
@@ -8,9 +19,11 @@ Each cell is simulated on the C-extracted layout netlist that `signoff extract` 
 
 The bench drives the clock and data pins with straight ramps. A table slew S, measured between the 20 % and 80 % thresholds of the kit's header, is a full-swing ramp of S / 0.6. Every bench first stores the old data value with a full clock cycle, and then holds the clock at its active level for the whole measured window, so the back edge never reaches a resolving latch. The window after the decision edge lasts td + 14 tau.
 
+A latch runs on the same bench with its clock inverted. The gate is open from the start, so Q follows the old data. It closes, opens again, the data edge arrives while it is open, and the gate closes at the decision edge and stays closed to the end of the window. The balance point, grid and fit are taken against that closing edge. td of a latch is its transparent D-to-Q delay less s0, so that for every cell Tw is the offset at which the log line meets the normal delay. The transparent delay comes from the normal-delay run of the same bench, data 1 ns before the closing edge, read from the data's 50 % point to the output's band exit.
+
 | Step | What is run | Runs an edge |
 |---|---|---|
-| Normal delay | td is clock-to-Q with data 1 ns ahead of the decision edge, read at the band and at 50 % | 1 |
+| Normal delay | td is clock-to-Q with data 1 ns ahead of the decision edge, read at the band and at 50 % (a latch's transparent delay less s0) | 1 |
 | Balance point | s0 is bisected in one ngspice control loop: both bracket ends (-200 ps and +400 ps), 10 coarse steps, both ends of the fine stage, and 19 fine steps of an integer count of one quantum | 33 |
 | Log grid | dt = s - s0 from 1e-15 s to 1e-11 s at 8 points a decade, one point below, on both sides of s0 | 68 |
 | Fit | tcq = a - tau ln(dt) by least squares on the even grid points from 1e-15 s to Tw / 10 of a first estimate, with td fixed, so Tw = exp((a - td) / tau), once at the band and once at 50 % | none |
@@ -23,6 +36,8 @@ Capture is judged from the output level at the end of the window, never from a f
 
 Each run is read where the output last leaves the band between 10 % and 90 % of the supply after the decision edge. That is its last crossing of 90 % where it ends high and of 10 % where it ends low. td is read at the same level, so tau, Tw and td belong together. The Liberty tables keep the kit's 50 % thresholds.
 
+On sg13g2_dlhq_1, data rising, the late side is the one that does not capture. Its outputs rise part of the way and fall back, never reaching 50 %, and come back below 10 % later than the capturing side leaves 90 %. That side is fitted, as for every edge, and metastability_side is -1. The figures read at 50 % and c always come from the capture side, because a run that does not capture may never reach 50 %.
+
 | Output at the end of the window | Reading |
 |---|---|
 | above 90 % of the supply | last crossing of 90 % |
@@ -30,11 +45,11 @@ Each run is read where the output last leaves the band between 10 % and 90 % of 
 | inside the band | none, and the run fails, because the window was too short |
 | settled, with no crossing after the decision edge | none, as for an early-side run that never left its rail |
 
-The band is read because a latch's output can drift through 50 % while the latch is still undecided, so that the last 50 % crossing stops growing as dt shrinks and tau reads low. The same runs are fitted at 50 % as well, and both fits are written. The balance point's bisection still judges each trial by the side of 50 % the output is on at the end of the window, because a trial within a few quanta of s0 may not have left the band by then.
+The band is read because a latch's output can drift through 50 % while the latch is still undecided, so that the last 50 % crossing stops growing as dt shrinks and tau reads low. The capture side's runs are fitted at 50 % as well, and both fits are written. The balance point's bisection still judges each trial by the side of 50 % the output is on at the end of the window, because a trial within a few quanta of s0 may not have left the band by then.
 
 | Figure per edge | Meaning |
 |---|---|
-| c | the band reading less the 50 % reading, median over the fitted runs on the late side |
+| c | the band reading less the 50 % reading, median over the fitted runs on the capture side |
 | c' | td at the band less td at 50 %, at the normal capture |
 
 Tw at the band equals Tw at 50 % times exp((c - c') / tau) where c is the same at every fitted run. On the early side of s0, where the output leaves the band and comes back after td, its band readings give an early window. It is fitted with the late side's tau fixed and referenced to the late side's td at the band, because the output fails by still being inside the band at the sampling time, whichever side of s0 the data fell on. An early side with fewer than three such runs in the fitted range has no window. The early window is printed by `asyncsettle characterise` and kept in build/fits, and is not written to the Liberty file yet.
@@ -43,28 +58,29 @@ Each bench adds a crossing mark to every output, a copy of it led by a step from
 
 A run that fails, or a measure that finds no crossing where one is expected, stops the job with its deck and log kept in build/runs. Simulation logs are cached under build/cache by a hash of deck, netlist and settings. Fits, checks and Liberty files are recomputed on every run.
 
-| Setting | Production | Tight |
-|---|---|---|
-| reltol | 1e-4 | 1e-6 |
-| abstol, vntol | 1e-15, 1e-9 | 1e-15, 1e-9 |
-| maximum step | 4.9937 ps | 0.99873 ps |
-| integration | gear | gear |
+| Setting | Direct method | Direct method, tight | Tables, constraints, clear and preset pins | The same, tight |
+|---|---|---|---|---|
+| reltol | 1e-6 | 1e-6 | 1e-4 | 1e-6 |
+| maximum step | 0.99873 ps | 0.19873 ps | 4.9937 ps | 0.99873 ps |
+| abstol, vntol | 1e-15, 1e-9 | 1e-15, 1e-9 | 1e-15, 1e-9 | 1e-15, 1e-9 |
+| integration | gear | gear | gear | gear |
 
-The maximum steps sit just under 5 ps and 1 ps, because a ramp spanning a whole number of maximum steps can stop ngspice with a time step too small at the ramp's corner.
+The direct method runs every deck (normal delay, balance point, grid and the playback of the own checks) at the finer settings. s0 follows the data edge's passage through the open master, and at a 5 ps step it sat up to 0.78 ps from its converged value (sky130_fd_sc_hd__dlxtp_1, data rising), where the convergence bound is 0.1 ps. The step is what matters for s0, because reltol 1e-6 at 5 ps still left 0.56 ps. At the 1 ps step the readings need reltol 1e-6 as well. With 1e-4 or 1e-5 the resolution times of sg13g2_dfrbp_1, data falling, scattered by several ps below dt = 1e-14 s (the local slope swung between 41 ps and 80 ps from one grid point to the next), and its Tw refitted from the unseen points missed the 1 ps bound. The tight columns are used by the convergence rerun and by the second simulations of the tests. The steps sit just under round values, because a ramp spanning a whole number of maximum steps can stop ngspice with a time step too small at the ramp's corner.
 
 ## Tables
 
 | Liberty content | Source |
 |---|---|
 | Units, thresholds, slew derate, nominal and operating conditions | the kit's shipped header, read with liberty-parser |
-| Function and ff group | cells/CELL.toml |
+| Function and ff or latch group | cells/CELL.toml |
 | Area | the kit's LEF |
 | Input pin capacitance | charge drawn by a ramp into the pin, over the swing, rise and fall |
-| CLK-to-Q delay and transition, rise and fall | own runs on the kit's index for that arc, with points added where a simulated cell centre misses bilinear interpolation by 5 % or 2 ps |
+| CLK-to-Q (GATE-to-Q) delay and transition, rise and fall | own runs on the kit's index for that arc, with points added where a simulated cell centre misses bilinear interpolation by 5 % or 2 ps |
+| D-to-Q delay and transition of a latch | own runs on the kit's index for that arc, refined the same way |
 | Setup and hold, rise and fall | own runs on a 3 by 3 index of clock and data slews (10, 500, 1500 ps) |
 | Metastability attributes | the direct method, as cell-level user attributes declared with define() |
 
-The setup or hold time is the data offset at which clock-to-Q pushes out 10 % over its normal value, or the cell fails to store, found by 16 bisection steps in one control loop after both bracket ends are run.
+The setup or hold time of a flip-flop is the data offset at which clock-to-Q pushes out 10 % over its normal value, or the cell fails to store, found by 16 bisection steps in one control loop after both bracket ends are run.
 
 | Attribute (per edge, _rise or _fall) | Meaning | Unit |
 |---|---|---|
@@ -73,7 +89,7 @@ The setup or hold time is the data offset at which clock-to-Q pushes out 10 % ov
 | metastability_balance | s0, data before the decision edge | time_unit |
 | metastability_td | td at the band, the delay that Tw is referenced to | time_unit |
 | metastability_td_50 | td at 50 % | time_unit |
-| metastability_tau_50, metastability_tw_50 | tau and Tw of the same runs read at 50 %, for comparison | time_unit |
+| metastability_tau_50, metastability_tw_50 | tau and Tw of the capture side's runs read at 50 %, for comparison | time_unit |
 | metastability_band_offset | c | time_unit |
 | metastability_side | +1 where the late side is the capture side, -1 otherwise | none |
 | metastability_window | the window after the decision edge | time_unit |
@@ -83,108 +99,179 @@ The setup or hold time is the data offset at which clock-to-Q pushes out 10 % ov
 
 Times are written in the kit's time unit with twelve significant digits, so s0 keeps 1e-20 s. The _rise attributes belong to data rising, that is Q rising on a non-inverting output.
 
+### Latches
+
+A latch's arcs follow the kits' own libraries.
+
+| Group | pin, related_pin | timing_type, timing_sense | Bench |
+|---|---|---|---|
+| GATE-to-Q | Q, GATE | rising_edge, non_unate | The gate opens, closes, the data moves while it is closed (1 ns plus the ramps ahead), and the gate opens again. The delay runs from GATE's 50 % point. |
+| D-to-Q | Q, D | combinational, positive_unate | The gate opens and stays open, and the data moves 1 ns plus the ramps later. The delay runs from D's 50 % point, indexed by D's slew and the load. |
+| setup | D, GATE | setup_falling | The data arrives s before the gate closes. The least s at which the output stores the new level with its D-to-Q delay at most 10 % over its value for data 1 ns ahead. |
+| hold | D, GATE | hold_falling | The data arrives 1 ns ahead and moves back h after the gate closes. The least h at which the output stores the level and stays beyond the band edge (within 10 % of its rail) from the closing edge on. |
+
+The push-out of a latch is measured on its D-to-Q delay, because its output follows the data before the gate closes. Its hold is judged by the band edge instead, because a data edge after the close only makes a glitch, which would move the last crossing only once it passes 50 %.
+
+### The scan flip-flop
+
+sg13g2_sdfbbp_1 stores (SCE & SCD) | (!SCE & D). Setup and hold are searched on each input with the other inputs held so that it steers the stored bit, and SCE, a select, in two states. Where a pin is searched in two states, each entry is the larger of the two.
+
+| Constrained pin | Other inputs | Stored bit |
+|---|---|---|
+| D | SCE low, SCD low | D |
+| SCD | SCE high, D low | SCD |
+| SCE | D low, SCD high | SCE |
+| SCE | D high, SCD low | !SCE |
+
+The sense of each search is evaluated from the Liberty next_state at the bench's levels, and a pin that does not steer the stored bit there is refused. SET_B and RESET_B stay high in every one of these benches.
+
 ### Loads on the outputs
 
 Every bench loads each output of the cell alike, as the sign-off's benches do. On sg13g2_dfrbp_1 this puts the same capacitor on Q and Q_N.
 
 | Result | Load on each output (Q, and Q_N where the cell has it) | Clock and data ramps |
 |---|---|---|
-| CLK-to-Q delay and transition tables | the table's load index | clock by the slew index, data 50 ps |
-| clear and preset tables | the table's load index | clear by the slew index, clock and data 50 ps |
+| CLK-to-Q (GATE-to-Q) delay and transition tables | the table's load index | clock by the slew index, data 50 ps |
+| D-to-Q tables of a latch | the table's load index | data by the slew index, gate 50 ps |
+| clear and preset tables | the table's load index | the pin by the slew index, clock and data 50 ps |
 | setup, hold, recovery, removal, pulse width | 5 fF | by the constraint index, the other input 50 ps |
 | input pin capacitance | 5 fF | the measured pin 50 ps |
 | metastability attributes | 5 fF | clock and data 50 ps |
 
 The load matters. A second simulation of sg13g2_dfrbp_1 with Q_N left open gave td 4.2 ps higher and Tw 1.1 ps wider on the rising edge, and Q 2.6 ps to 7.9 ps slower than the table across its index. Each written library repeats its load and ramps in a comment beside the metastability attributes.
 
-### The clear pin
+### Clear and preset pins
 
-sg13g2_dfrbp_1 has an active-low clear, RESET_B. Its library carries the clear arcs of both outputs, recovery and removal against CLK, and the minimum pulse width of RESET_B.
+sky130_fd_sc_hd__dfrtp_4 and sg13g2_dfrbp_1 have an active-low clear, RESET_B. sg13g2_sdfbbp_1 has RESET_B and an active-low preset, SET_B. Each such pin gets its arcs on every output, recovery and removal against CLK, and its minimum pulse width. A Liberty clear arc sets its output low and a preset arc sets it high, so the arc type follows the output, as in the kits' own libraries.
 
 | Group | pin, related_pin | timing_type, timing_sense | Tables | Index |
 |---|---|---|---|---|
-| clear of Q | Q, RESET_B | clear, positive_unate | cell_fall, fall_transition | the kit's index for RESET_B to Q, with points added where a cell centre misses |
-| clear of Q_N | Q_N, RESET_B | preset, negative_unate | cell_rise, rise_transition | the same index |
-| recovery | RESET_B, CLK | recovery_rising | rise_constraint | CLK slew by RESET_B slew (10, 500, 1500 ps) |
-| removal | RESET_B, CLK | removal_rising | rise_constraint | the same index |
-| pulse width | RESET_B, RESET_B | min_pulse_width | fall_constraint | RESET_B slew (10, 500, 1500 ps) |
-
-Q_N rises when the clear is asserted. A Liberty clear arc sets its output low, so the arc of Q_N is a preset arc, as in the kit's own library.
+| RESET_B to Q | Q, RESET_B | clear, positive_unate | cell_fall, fall_transition | the kit's index for the arc, with points added where a cell centre misses |
+| RESET_B to Q_N | Q_N, RESET_B | preset, negative_unate | cell_rise, rise_transition | the same index |
+| SET_B to Q | Q, SET_B | preset, negative_unate | cell_rise, rise_transition | the same index |
+| SET_B to Q_N | Q_N, SET_B | clear, positive_unate | cell_fall, fall_transition | the same index |
+| recovery | RESET_B or SET_B, CLK | recovery_rising | rise_constraint | CLK slew by the pin's slew (10, 500, 1500 ps) |
+| removal | RESET_B or SET_B, CLK | removal_rising | rise_constraint | the same index |
+| pulse width | RESET_B or SET_B, itself | min_pulse_width | fall_constraint | the pin's slew (10, 500, 1500 ps) |
 
 | Bench | Sequence | Result |
 |---|---|---|
-| clear arc | One clock edge stores a one. CLK and D then move to one of four side states (each 0 or 1), and RESET_B falls. | The delay runs from RESET_B's 50 % point to the output's last 50 % crossing. Each entry is the largest delay and the largest transition over the four side states. |
-| recovery | RESET_B is asserted from the start, D is high, and RESET_B is released s ahead of the one rising CLK edge. | The least s at which the edge stores the one with clock-to-Q at most 10 % over its value for a release 1 ns ahead of both ramps. |
-| removal | The same bench, with RESET_B released r after the CLK edge. | The least r at which neither output leaves its rail by more than 10 % of the supply, so that the edge is ignored. |
-| pulse width | As the clear arc up to the side state, then a low pulse on RESET_B whose 50 % points lie w apart. | The least w after which Q falls within 10 % of its delay for a pulse 1 ns longer than its ramp, taken in the slowest of the four side states. |
+| clear or preset arc | One clock edge stores the bit the pin does not force (a one for a clear, a zero for a preset). CLK and D then move to one of four side states (each 0 or 1), and the pin is asserted. | The delay runs from the pin's 50 % point to the output's last 50 % crossing. Each entry is the largest delay and the largest transition over the four side states. |
+| recovery | The pin is asserted from the start, D holds the other bit, and the pin is released s ahead of the one rising CLK edge. | The least s at which the edge stores the other bit with clock-to-Q at most 10 % over its value for a release 1 ns ahead of both ramps. |
+| removal | The same bench, with the pin released r after the CLK edge. | The least r at which neither output leaves its rail by more than 10 % of the supply, so that the edge is ignored. |
+| pulse width | As the arc bench up to the side state, then a pulse on the pin whose 50 % points lie w apart. | The least w after which Q takes the forced level within 10 % of its delay for a pulse 1 ns longer than its ramp, taken in the slowest of the four side states. |
 
-A pulse shorter than its ramps becomes a triangle whose sides are the two ramps. Its apex is cut 0.1 ps short on each side to keep the source's time points apart. Each search runs 16 bisection steps in one control loop after both bracket ends. On sg13g2_dfrbp_1 the slowest side state is CLK high and D low, which makes the clear of Q about 10 % slower than CLK low at the fastest slews.
+The other asynchronous pin and the scan inputs stay at their held levels in every one of these benches. With both SET_B and RESET_B low, sg13g2_sdfbbp_1 holds Q high and Q_N low whatever CLK and D do, so its ff group writes clear_preset_var1 H and clear_preset_var2 L. The kit's library also has non-sequential checks between SET_B and RESET_B, which are not written.
+
+A pulse shorter than its ramps becomes a triangle whose sides are the two ramps. Its apex is cut 0.1 ps short on each side to keep the source's time points apart. Each search runs 16 bisection steps in one control loop after both bracket ends.
 
 ## Results
 
-The committed libraries hold these figures. They come from `make` on a clean clone of commit f4ccde7 on 2026-12-20, whose two steps are `asyncsettle characterise sky130_fd_sc_hd__dfxtp_1 sg13g2_dfrbp_1 --out build/lib` and `asyncsettle check ... --publish lib --report reports/metastability.csv`. reports/metastability.csv carries them with the check figures. Every run is read at the band.
+These figures come from `make` on a clone of commit fe39a38 on 2026-12-20, whose steps are `asyncsettle characterise` of the six cells into build/lib and `asyncsettle check build/lib/*/*.lib --convergence sky130_fd_sc_hd__dfxtp_1:rise,sky130_fd_sc_hd__dlxtp_1:rise,sg13g2_dfrbp_1:fall,sg13g2_dlhq_1:fall --publish lib --report reports/metastability.csv`. Its cache held the tables of an earlier make of 603a9de that was stopped, and only the direct method changed between the two commits. reports/metastability.csv carries every figure with the check figures, the two unpublished cells included. Every run is read at the band.
 
-| Cell | Edge | td (ps) | s0 (ps) | tau (ps) | Tw (ps) | Fitted dt (s) |
-|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | rise | 385.72 | 43.485 | 69.19 | 5.686 | 1e-15 to 3.2e-13 |
-| sky130_fd_sc_hd__dfxtp_1 | fall | 351.99 | 101.202 | 62.95 | 10.466 | 1e-15 to 5.6e-13 |
-| sg13g2_dfrbp_1 | rise | 210.54 | 114.675 | 75.82 | 19.280 | 1e-15 to 1e-12 |
-| sg13g2_dfrbp_1 | fall | 203.17 | 118.572 | 70.39 | 23.949 | 1e-15 to 1.8e-12 |
+| Cell | Edge | td (ps) | s0 (ps) | tau (ps) | Tw (ps) | Late side | Fitted dt (s) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | rise | 385.56 | 43.476 | 69.18 | 5.795 | +1 | 1e-15 to 5.6e-13 |
+| sky130_fd_sc_hd__dfxtp_1 | fall | 351.33 | 101.146 | 63.09 | 10.500 | +1 | 1e-15 to 5.6e-13 |
+| sky130_fd_sc_hd__dfrtp_4 | rise | 444.36 | 48.384 | 74.25 | 7.414 | +1 | 1e-15 to 5.6e-13 |
+| sky130_fd_sc_hd__dfrtp_4 | fall | 539.08 | 98.902 | 72.34 | 14.385 | +1 | 1e-15 to 1e-12 |
+| sky130_fd_sc_hd__dlxtp_1 | rise | 228.63 | 194.398 | 56.90 | 21.497 | +1 | 1e-15 to 1.8e-12 |
+| sky130_fd_sc_hd__dlxtp_1 | fall | 250.74 | 27.655 | 60.79 | 12.003 | +1 | 1e-15 to 1e-12 |
+| sg13g2_dfrbp_1 | rise | 209.99 | 114.516 | 75.91 | 19.360 | +1 | 1e-15 to 1e-12 |
+| sg13g2_dfrbp_1 | fall | 202.24 | 118.787 | 70.54 | 23.998 | +1 | 1e-15 to 1.8e-12 |
+| sg13g2_dlhq_1 | rise | 131.95 | 98.668 | 65.62 | 1.868 | -1 | 1e-15 to 1.8e-13 |
+| sg13g2_dlhq_1 | fall | 169.42 | 31.383 | 57.62 | 5.729 | +1 | 1e-15 to 3.2e-13 |
+| sg13g2_sdfbbp_1 | rise | 335.12 | 130.211 | 65.07 | 29.271 | +1 | 1e-15 to 1.8e-12 |
+| sg13g2_sdfbbp_1 | fall | 284.97 | 139.852 | 56.67 | 68.277 | +1 | 1e-15 to 5.6e-12 |
 
-The same runs read at 50 %, with the band offsets c and c':
+The capture side's runs read at 50 %, with the band offsets c and c':
 
 | Cell | Edge | td at 50 % (ps) | tau at 50 % (ps) | Tw at 50 % (ps) | c (ps) | c' (ps) |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | rise | 322.89 | 69.18 | 5.683 | 62.94 | 62.83 |
-| sky130_fd_sc_hd__dfxtp_1 | fall | 324.83 | 62.66 | 10.578 | 28.22 | 27.16 |
-| sg13g2_dfrbp_1 | rise | 183.09 | 75.55 | 19.204 | 29.59 | 27.44 |
-| sg13g2_dfrbp_1 | fall | 182.90 | 68.70 | 25.532 | 25.47 | 20.27 |
+| sky130_fd_sc_hd__dfxtp_1 | rise | 322.81 | 69.16 | 5.793 | 62.89 | 62.75 |
+| sky130_fd_sc_hd__dfxtp_1 | fall | 324.73 | 62.80 | 10.599 | 27.66 | 26.60 |
+| sky130_fd_sc_hd__dfrtp_4 | rise | 404.48 | 74.21 | 7.410 | 40.17 | 39.88 |
+| sky130_fd_sc_hd__dfrtp_4 | fall | 499.24 | 72.33 | 14.374 | 39.94 | 39.85 |
+| sky130_fd_sc_hd__dlxtp_1 | rise | 166.10 | 50.71 | 26.934 | 86.53 | 62.53 |
+| sky130_fd_sc_hd__dlxtp_1 | fall | 224.41 | 60.00 | 10.944 | 36.85 | 26.34 |
+| sg13g2_dfrbp_1 | rise | 182.83 | 75.67 | 19.294 | 29.08 | 27.16 |
+| sg13g2_dfrbp_1 | fall | 182.44 | 68.82 | 25.678 | 24.89 | 19.80 |
+| sg13g2_dlhq_1 | rise | 104.59 | 34.71 | 27.305 | 101.18 | 27.36 |
+| sg13g2_dlhq_1 | fall | 148.78 | 56.31 | 4.733 | 39.40 | 20.64 |
+| sg13g2_sdfbbp_1 | rise | 307.98 | 65.07 | 29.271 | 27.14 | 27.14 |
+| sg13g2_sdfbbp_1 | fall | 265.03 | 56.66 | 68.298 | 19.96 | 19.94 |
 
-On every edge the late side is the capture side. The 50 % figures equal those of the libraries made at 50 % at commit a6c9896 within 0.1 %, and the extracted sky130_fd_sc_hd__dfxtp_1, data rising, lands within 0.5 % of the figures the plan quoted at 50 % (td 322.7 ps, s0 43.48 ps, tau 69.5 ps, Tw 5.7 ps). On the flip-flops the band moves td by 8 % to 19 % and tau by at most 2.5 %. Tw moves by less than 2 % on three edges and by -6 % on sg13g2_dfrbp_1, data falling, where c exceeds c' by 5.2 ps and grows as dt shrinks, so that tau rises too.
-
-The falling edge of sky130_fd_sc_hd__dfxtp_1 bends away from the log line above about 1e-13 s, so its fit at the band has a worst residual of 5.8 ps where the rising edge has 0.9 ps. On sg13g2_dfrbp_1 tau is larger than td / 2 and Tw is three to five times that of dfxtp_1, so the fitted range reaches past 1 ps.
-
-The clear pin of sg13g2_dfrbp_1, from the same run:
-
-| Figure at the fastest slews (10 ps, clear arcs 18.6 ps and 1 fF) | Value |
+| Own check (bound) | Worst edge |
 |---|---|
-| RESET_B falling to Q falling | 239.4 ps |
-| RESET_B falling to Q_N rising | 208.1 ps |
-| recovery | 170.8 ps |
-| removal | -116.2 ps |
-| pulse width of RESET_B low | 114.8 ps (453.4 ps at 500 ps slew, 741.4 ps at 1500 ps) |
+| unseen points, worst error over its bound (1) | 0.747, sg13g2_dlhq_1 rising |
+| Tw refitted from the unseen points (1 ps) | 1.50 ps, sg13g2_sdfbbp_1 falling, a miss; 0.433 ps on every other edge or less |
+| tau against the hand calculation (5 %) | 1.81 %, sg13g2_dlhq_1 falling |
+| balance point at s0 + 1 ps and s0 - 1 ps | captures and does not on every edge |
 
-No cell centre of the clear tables missed 5 % or 2 ps on the kit's 7 by 7 index, so no point was added.
+| Tight rerun (0.2 ps step) | s0 change (bound 0.1 ps) | tau change (bound 2 %) | Tw change (no bound) |
+|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 rising | 0.007 ps | 0.18 % | -1.1 % |
+| sky130_fd_sc_hd__dlxtp_1 rising | 0.033 ps | 0.05 % | -0.08 % |
+| sg13g2_dfrbp_1 falling | 0.005 ps | 0.005 % | -0.05 % |
+| sg13g2_dlhq_1 falling | 0.021 ps | 2.03 %, a miss | +9.4 % |
 
-| Sign-off figure (`.ci/run` on a clean clone of 0b5b925, 2026-12-20) | sky130hd | sg13g2 |
+Four cells pass every check and are published in lib/. Two miss and stay out, each with its row in signoff/pending. On sg13g2_dlhq_1, data falling, the readings scatter below about 1.3e-15 s even at reltol 1e-6 (the local slope runs 39 ps, 64 ps, 27 ps and 66 ps over the first four grid intervals), so tau at the production step sits 2.03 % above the rerun's. On sg13g2_sdfbbp_1, data falling, Tw is 68.3 ps and the fitted range runs to 5.6e-12 s, where the log line bends (its local slope falls from 57.8 ps to 51.7 ps over the top decade of the range), so Tw refitted from the odd grid points comes out 1.50 ps above the fit of the even ones.
+
+The cells behave unlike the plan's model in four ways.
+
+1. Both latches drift through 50 % while still undecided, data rising. On sky130_fd_sc_hd__dlxtp_1 tau reads 50.71 ps at 50 % and 56.90 ps at the band, with c 24 ps above c'. On sg13g2_dlhq_1 c exceeds c' by 74 ps.
+2. On sg13g2_dlhq_1, data rising, the late side is the one that does not capture, and the two sides resolve with different slopes. The late side gives tau 65.62 ps and Tw 1.868 ps, and the capture side fitted alone gives tau 52.86 ps and Tw 8.901 ps (printed by `asyncsettle characterise` and kept in build/fits).
+3. The scan flip-flop does not resolve like sg13g2_dfrbp_1. Its tau is 14 % lower data rising and 20 % lower data falling, and its Tw 1.5 and 2.8 times larger. Its master latch is built from gates that take SET_B and RESET_B, where dfrbp_1's holds RESET_B in one transistor of its loop.
+4. The log region of sg13g2_dlhq_1 is short. Its Tw is 1.9 ps and 5.7 ps, so the fitted range ends at 1.8e-13 s and 3.2e-13 s, and the scatter at its low end weighs on the fit.
+
+sky130_fd_sc_hd__dfrtp_4 resolves more slowly than dfxtp_1 (tau 7 % and 15 % higher), with a wider window, and the late side of every flip-flop edge is its capture side. Against the libraries made at a 5 ps step and reltol 1e-4 (commit 0b5b925), the two flip-flops committed before moved by at most 0.21 ps in s0, 0.2 % in tau and 1.9 % in Tw.
+
+The clear and preset pins, from the same run, at the fastest slews (10 ps for constraints, 18.6 ps and 1 fF or the kit's smallest index for arcs):
+
+| Figure | sky130_fd_sc_hd__dfrtp_4 | sg13g2_dfrbp_1 | sg13g2_sdfbbp_1 (not published) |
+|---|---|---|---|
+| RESET_B falling to Q falling | 275.7 ps | 239.4 ps | 184.5 ps |
+| RESET_B falling to Q_N rising | none | 208.1 ps | 149.2 ps |
+| SET_B falling to Q rising | none | none | 110.6 ps |
+| SET_B falling to Q_N falling | none | none | 77.6 ps |
+| RESET_B recovery, removal | -209.1 ps, 275.4 ps | 170.8 ps, -116.2 ps | 68.8 ps, -31.4 ps |
+| SET_B recovery, removal | none | none | 28.1 ps, 40.8 ps |
+| pulse width of RESET_B low (10, 500, 1500 ps slew) | 336.9, 762.8, 1432.5 ps | 114.8, 453.4, 741.4 ps | 145.9, 342.1, 538.8 ps |
+| pulse width of SET_B low | none | none | 87.7, 334.4, 512.4 ps |
+
+On sky130_fd_sc_hd__dfrtp_4 RESET_B clears the slave and only opens the master's loop, so a release up to 209 ps after the clock edge still lets the edge store the one, and the release must come 275 ps after the edge to be ignored.
+
+| Sign-off figure (`.ci/run` on a clean clone of 286ec6e, 2026-12-20) | sky130hd | sg13g2 |
 |---|---|---|
-| median error of delays and slews against the kit's tables (bound 10 %) | 5.6 % | 1.7 % |
+| verdict | SIGNOFF PASS | SIGNOFF OPEN, on the two cells left out |
+| median error of delays and slews against the kit's tables (bound 10 %) | 5.1 % | 1.7 % |
 | median error of constraints against the kit's tables (not judged) | 10.8 % | 22.0 % |
-| items of the arcs check, all passed | 14 | 34 |
+| items of the arcs check, all passed | 58 | 34 |
 
-The sg13g2 median counts the clear tables. The constraint figures differ from the kits' because the definitions differ. This project takes the 10 % push-out of clock-to-Q (or, for removal, a 10 % excursion from the rail), and the sign-off checks that the cell works at each setup, hold, recovery, removal and pulse width and is disturbed 30 % short of it.
+The constraint figures differ from the kits' because the definitions differ. This project takes the 10 % push-out of clock-to-Q (a latch's D-to-Q, or for removal and a latch's hold a 10 % excursion from the rail), and the sign-off checks that the cell works at each setup, hold, recovery, removal and pulse width and is disturbed 30 % short of it. Before they were left out, sg13g2_dlhq_1 and sg13g2_sdfbbp_1 passed the sign-off's logic, liberty, arcs and reference checks in a run of this change with their libraries in place, and the sg13g2 arcs check then held 112 items.
 
 ## Using it
 
 | Command | Result |
 |---|---|
-| `make` | extracts the netlists, characterises the cells of the Makefile into build/lib, checks them, copies those that pass into lib/ and writes reports/metastability.csv |
+| `make` | extracts the netlists, characterises the six cells side by side into build/lib, checks them, copies those that pass into lib/ and writes reports/metastability.csv |
+| `build/venv/bin/python scripts/benchmark.py [CELL ...]` | characterises the cells afresh into build/benchmark/lib and writes build/benchmark/benchmark.md, the transients and CPU seconds of each step |
 | `make test` | builds the Python environment, extracts the netlists where they are missing, and runs the tests |
 | `asyncsettle cells` | lists the described cells with their kit and corners |
 | `asyncsettle characterise CELL ...` | characterises cells into build/lib/KIT/CELL__CORNER.lib (`--out DIR` for another folder) |
 | `asyncsettle characterise CELL ... --attributes-only` | runs the direct method again for every named cell and takes its tables and capacitances from its library in lib/ |
-| `asyncsettle check LIB ...` | plays the written models back in ngspice and writes build/reports/metastability.csv (`--report CSV` for another file) |
+| `asyncsettle check LIB ...` | plays the written models back in ngspice and writes build/reports/metastability.csv (`--report CSV` for another file, `--convergence CELL:EDGE,...` for the tight reruns) |
 | `asyncsettle check LIB ... --publish lib` | also copies each library that passed into lib/KIT |
 | `asyncsettle --version` | prints the version |
 
-The commands run as `build/venv/bin/python -m asyncsettle` or, with build/venv/bin on PATH, as `asyncsettle`. Each option's help gives its default. Every command runs one worker a core (ASYNCSETTLE_WORKERS sets the count) and one ngspice process a deck, and prints its progress on lines led by the seconds since it started.
+The commands run as `build/venv/bin/python -m asyncsettle` or, with build/venv/bin on PATH, as `asyncsettle`. Each option's help gives its default. Every command runs one worker a core (ASYNCSETTLE_WORKERS sets the count) and one ngspice process a deck, and prints its progress on lines led by the seconds since it started. `characterise` runs its cells side by side, one thread each, on one pool of workers, so that the jobs of every cell keep every core busy. A cell whose method fails is reported and written nowhere, the others go on, and the command exits 1.
 
 Simulation logs are cached under build/cache, so a second `make` with unchanged decks takes its results from the cache and finishes in about a minute. To force fresh simulations, give `--fresh` to `characterise` or `check`, which reruns every simulation and overwrites its cache entry, or remove build/cache.
 
 | Exit status | Meaning |
 |---|---|
 | 0 | done, and every checked library passed |
-| 1 | a method failure (no switch with data 1 ns ahead, a table whose cell centres still miss), a failed ngspice run, or a check that missed |
+| 1 | a method failure (no switch with data 1 ns ahead, a table whose cell centres still miss), a failed ngspice run, or a check that missed, in any of the cells given |
 | 2 | a bad input (an unknown cell, corner or kit, a PDK_ROOT without the kit, a missing library for `--attributes-only`) or a missing tool (ngspice, or `signoff` where a netlist must be extracted) |
 
 Every error is one line on standard error, and a bad input writes nothing. `check` still writes a report row for every library it was given, with the reason, when a tool is missing. Stopping a command with Ctrl-C or SIGTERM ends its workers and their ngspice runs.
@@ -201,9 +288,9 @@ Every playback run is read at the band, as the characterisation is, and a run st
 | Balance point | the output settles beyond the band at the new level at s0 + 1 ps, and at the old level at s0 - 1 ps |
 | Tw | Tw refitted from the unseen-point runs with td fixed, within 1 ps |
 | tau against a hand calculation | the two-point slope of the first and last unseen points inside the range, within 5 % |
-| Convergence | sky130_fd_sc_hd__dfxtp_1, data rising, at tight tolerances: s0 within 0.1 ps and tau within 2 % |
+| Convergence | the edges given with `--convergence`, rerun at the direct method's tight tolerances: s0 within 0.1 ps and tau within 2 % |
 
-These bounds are those of spec/limits.toml.
+These bounds are those of spec/limits.toml. The rerun also reports Tw, which has no bound. `asyncsettle check` reruns sky130_fd_sc_hd__dlxtp_1, data rising, by default, and `make` reruns four edges: dfxtp_1 rising, dlxtp_1 rising, sg13g2_dfrbp_1 falling and sg13g2_dlhq_1 falling. The check plays back every edge on its own worker.
 
 ## Sign-off
 
@@ -216,21 +303,23 @@ These bounds are those of spec/limits.toml.
 
 ## Notes
 
-Tw is one-sided, as fitted. It counts only the data edges on the late side of s0, following the convention of the Kinniment slides titled Results (the second set). Data arriving on the other side also leaves the master undecided for a while. Where that side's output leaves the band and returns after td, it has an early window of its own (see Reading the resolution time). On both committed cells no early-side run of the grid left the band, so neither has one.
+Tw is one-sided, as fitted. It counts only the data edges on the late side of s0, following the convention of the Kinniment slides titled Results (the second set). Data arriving on the other side also leaves the master undecided for a while. Where that side's output leaves the band and returns after td, it has an early window of its own (see Reading the resolution time). None of the flip-flops has one. sky130_fd_sc_hd__dlxtp_1, data rising, and both edges of sg13g2_dlhq_1 do, and `asyncsettle characterise` prints them. They are written to the Liberty files with the MTBF tool, which must pair each with its own tau where the two sides differ (sg13g2_dlhq_1, data rising).
+
+The latch tables are measured on a bench whose gate is closed at the start and opened as its last edge. On sky130_fd_sc_hd__dlxtp_1 the transparent delay of that bench is 1 ps to 2 ps shorter than that of the method's bench, whose gate is open at the start, and drifts by 0.9 ps between 0.3 ns and 4 ns after the opening. This is far inside the tables' 5 % bound and is left as it is.
 
 ## CI time
 
-CI runs `bash .ci/run` on a fresh clone. These times were measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit a6c9896 on 2026-12-20, with an empty HOME and an empty cache, so on two cores. The estimates are the plan's, and its total also counts parts that are not built yet (sweep checks, MTBF, CharLib and supply-sweep samples).
+CI runs `bash .ci/run` on a fresh clone. It rebuilds sky130_fd_sc_hd__dfxtp_1 completely and the metastability attributes of sky130_fd_sc_hd__dlxtp_1 and sg13g2_dfrbp_1 (tables from lib/), plays back every committed library with the tight rerun of dlxtp_1, data rising, runs the tests and both sign-offs. These times were measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit 286ec6e on 2026-12-20, with an empty HOME and an empty cache, so on two cores. The estimates are the plan's, and its total also counts parts that are not built yet (sweep checks, MTBF, CharLib and supply-sweep samples).
 
 | Step | Measured on two cores | Plan's estimate |
 |---|---|---|
-| Python environment and packages | 27 s | 3 min |
-| extraction of the two netlists | 2 s | 1 min (six netlists) |
-| sky130_fd_sc_hd__dfxtp_1 complete | 193 s | 3 min |
-| sg13g2_dfrbp_1 metastability attributes | 41 s | 3 min |
-| own checks of both libraries, with the convergence run | 65 s | 4 min |
-| tests (`make test`) | 100 s | not estimated |
-| two sign-off runs, with the two faults | 218 s | 15 min |
-| total | 646 s (11 min) | 44 min against a 60 min limit |
+| Python environment and packages | 43 s | 3 min |
+| extraction of the six netlists | 10 s | 1 min |
+| sky130_fd_sc_hd__dfxtp_1 complete | 351 s | 3 min |
+| metastability attributes of dlxtp_1 and dfrbp_1 | 268 s | 3 min |
+| own checks of the four libraries, with the tight rerun | 242 s | 4 min |
+| tests (`make test`, 209 tests) | 202 s | not estimated |
+| two sign-off runs, with the two faults | 350 s | 15 min |
+| total | 1467 s (24 min) | 44 min against a 60 min limit |
 
-The same steps took 1370 s at commit 59b89b0 on 2026-12-19, on another host. With all eight cores of this host, `.ci/run` on a clean clone of commit 0b5b925 took 362 s. The complete dfxtp_1 run is still the largest step besides the faults. Its 36 setup and hold searches run 19 transients each, and the searches at 1500 ps slews simulate about 17 ns at a 5 ps step.
+The direct method's finer step and reltol made its runs about three times as long, which is why dfxtp_1's complete rebuild grew from 193 s at commit a6c9896 to 351 s. The two cells left out of lib/ are not rebuilt or played back in CI until they pass.
