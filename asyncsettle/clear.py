@@ -235,7 +235,8 @@ def release_control(cell, corner, bench, kind, times, role="clear"):
         run += [f"let const.ok = {' & '.join(checks)}", "setplot const", "destroy all"]
     return decks.control(
         "constraint.control", assign="alterparam ahead = 0\nalterparam after = 0", edge_time=number(edge),
-        reference=number(edge), reference_measure="", moved=moved, normal_offset=number(high), tran=tran, pin=pin, level_time=level_time, vmid=vmid,
+        reference=number(edge), reference_measure="", moved=moved, normal_offset=number(high), tran=tran, pin=pin,
+        level_time=level_time, vmid=vmid,
         push_out=1 + nldm.PUSH_OUT, low=number(low), high=number(high), run="\n".join(run), steps=nldm.CONSTRAINT_STEPS)
 
 
@@ -272,8 +273,8 @@ def width_control(cell, corner, bench, times, side_state, role="clear"):
     return decks.control(
         "constraint.control", assign=f"alterparam cside = {clock_level}\nalterparam dside = {data_level}",
         edge_time=number(edge), reference=number(edge), reference_measure="", moved="width",
-        normal_offset=number(normal), tran=tran, pin=pin, level_time=level_time, vmid=vmid, push_out=1 + nldm.PUSH_OUT, low=number(SHORT_PULSE), high=number(normal),
-        run="\n".join(run), steps=nldm.CONSTRAINT_STEPS)
+        normal_offset=number(normal), tran=tran, pin=pin, level_time=level_time, vmid=vmid, push_out=1 + nldm.PUSH_OUT,
+        low=number(SHORT_PULSE), high=number(normal), run="\n".join(run), steps=nldm.CONSTRAINT_STEPS)
 
 
 def pulse_width(cell, corner, clear_slew, side_state, tolerance=decks.PRODUCTION, role="clear"):

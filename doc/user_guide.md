@@ -307,6 +307,30 @@ Tw is one-sided, as fitted. It counts only the data edges on the late side of s0
 
 The latch tables are measured on a bench whose gate is closed at the start and opened as its last edge. On sky130_fd_sc_hd__dlxtp_1 the transparent delay of that bench is 1 ps to 2 ps shorter than that of the method's bench, whose gate is open at the start, and drifts by 0.9 ps between 0.3 ns and 4 ns after the opening. This is far inside the tables' 5 % bound and is left as it is.
 
+## Benchmark
+
+`build/venv/bin/python scripts/benchmark.py` characterises the cells afresh (`--fresh`) into build/benchmark/lib, with every ngspice run recorded, and writes build/benchmark/benchmark.md. It counts a deck's transients from ngspice's own lines and takes the CPU seconds of each ngspice child in its worker. These figures come from a clean clone of commit fe39a38 on 2026-12-20, run with `taskset -c 4-7`, so on four cores. The six cells took 4962 s of wall time and 19630 CPU seconds, so the shared pool kept the four cores 99 % busy.
+
+| Cell | Normal delay | Balance point | Grid | Tables | Constraints | Pin capacitance | Clear and preset arcs | Total CPU seconds |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | 2.8 | 75.8 | 133.8 | 91.0 | 371.2 | 1.0 | none | 675.6 |
+| sky130_fd_sc_hd__dfrtp_4 | 4.3 | 112.3 | 227.4 | 140.7 | 564.4 | 2.2 | 571.5 | 1622.9 |
+| sky130_fd_sc_hd__dlxtp_1 | 2.3 | 47.1 | 112.6 | 153.4 | 215.4 | 1.0 | none | 531.8 |
+| sg13g2_dfrbp_1 | 8.3 | 159.9 | 321.0 | 1229.8 | 1056.2 | 3.0 | 1062.3 | 3840.6 |
+| sg13g2_dlhq_1 | 4.8 | 79.7 | 146.3 | 356.5 | 609.8 | 1.4 | none | 1198.4 |
+| sg13g2_sdfbbp_1 | 10.3 | 263.9 | 530.3 | 1080.2 | 5647.8 | 6.8 | 4221.4 | 11760.7 |
+
+| Transients | dfxtp_1 | dfrtp_4 | dlxtp_1 | dfrbp_1 | dlhq_1 | sdfbbp_1 |
+|---|---|---|---|---|---|---|
+| normal delay (both edges) | 2 | 2 | 2 | 2 | 2 | 2 |
+| balance point and grid, each output edge | 101 | 101 | 101 | 101 | 101 | 101 |
+| tables (D-to-Q included) | 170 | 170 | 340 | 588 | 340 | 366 |
+| constraints | 684 | 684 | 684 | 684 | 684 | 2736 |
+| clear and preset arcs | none | 910 | none | 910 | none | 2656 |
+| all | 1060 | 1971 | 1230 | 2389 | 1230 | 5968 |
+
+The figure to watch is the transients per output edge for tau and Tw. It is 101 on every edge (33 for the balance point and 68 for the grid, as the plan counts them), with no edge whose window had to be lengthened, and one normal-delay run for each data edge. The direct method takes 11 % of the CPU time of the six cells (2243 s). The constraints take 43 %, and sdfbbp_1's 144 searches on D, SCD and SCE alone take 29 %.
+
 ## CI time
 
 CI runs `bash .ci/run` on a fresh clone. It rebuilds sky130_fd_sc_hd__dfxtp_1 completely and the metastability attributes of sky130_fd_sc_hd__dlxtp_1 and sg13g2_dfrbp_1 (tables from lib/), plays back every committed library with the tight rerun of dlxtp_1, data rising, runs the tests and both sign-offs. These times were measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit 286ec6e on 2026-12-20, with an empty HOME and an empty cache, so on two cores. The estimates are the plan's, and its total also counts parts that are not built yet (sweep checks, MTBF, CharLib and supply-sweep samples).
