@@ -266,7 +266,7 @@ The constraint figures differ from the kits' because the definitions differ. Thi
 
 The commands run as `build/venv/bin/python -m asyncsettle` or, with build/venv/bin on PATH, as `asyncsettle`. Each option's help gives its default. Every command runs one worker a core (ASYNCSETTLE_WORKERS sets the count) and one ngspice process a deck, and prints its progress on lines led by the seconds since it started. `characterise` runs its cells side by side, one thread each, on one pool of workers, so that the jobs of every cell keep every core busy. A cell whose method fails is reported and written nowhere, the others go on, and the command exits 1.
 
-Simulation logs are cached under build/cache, so a second `make` with unchanged decks takes its results from the cache and finishes in about a minute. To force fresh simulations, give `--fresh` to `characterise` or `check`, which reruns every simulation and overwrites its cache entry, or remove build/cache.
+Simulation logs are cached under build/cache, so a second `make` with unchanged decks takes its results from the cache and took 5 s on a clone of fe39a38. While two cells miss their checks, `make` ends with status 1 after publishing the four that pass. To force fresh simulations, give `--fresh` to `characterise` or `check`, which reruns every simulation and overwrites its cache entry, or remove build/cache.
 
 | Exit status | Meaning |
 |---|---|
