@@ -299,4 +299,4 @@ The direct method, tables and Liberty groups were extended to sky130_fd_sc_hd__d
      - Both come from the same bench sequence (gate open from the start, closed, reopened, data, closing edge). A run of the gate closed at the start and opened as the last edge gave a transparent delay 1 ps to 2 ps shorter, drifting by 0.9 ps between 0.3 ns and 4 ns after the opening, so the hand calculation uses the method's sequence with a 3 ns lead.
      - tests/test_latch.py, latch td by hand
 
-The make at fe39a38 then left two cells out of lib/, each with its row in signoff/pending. sg13g2_dlhq_1, data falling, missed the convergence of tau (2.03 % against 2 %), because its readings scatter below about 1.3e-15 s even at reltol 1e-6. sg13g2_sdfbbp_1, data falling, missed Tw refitted from the unseen points (1.50 ps against 1 ps), because its window is 68.3 ps and its log line bends within the fitted range up to Tw / 10. It missed by the same amount at reltol 1e-4, and its readings run smooth (the local slope moves by at most 1.04 ps between neighbouring grid points), so the bend and not the settings is the cause. Neither bound was eased, and neither fit range was moved to pass.
+The make at fe39a38 then left two cells out of lib/, each with its row in signoff/pending. sg13g2_dlhq_1, data falling, missed the convergence of tau (2.03 % against 2 %), because its readings scatter below about 2.4e-15 s even at reltol 1e-6. sg13g2_sdfbbp_1, data falling, missed Tw refitted from the unseen points (1.50 ps against 1 ps), because its window is 68.3 ps and its log line bends within the fitted range up to Tw / 10. It missed by the same amount at reltol 1e-4, and its readings run smooth (the local slope moves by at most 1.04 ps between neighbouring grid points), so the bend and not the settings is the cause. Neither bound was eased, and neither fit range was moved to pass.

@@ -215,13 +215,13 @@ The capture side's runs read at 50 %, with the band offsets c and c':
 | sg13g2_dfrbp_1 falling | 0.005 ps | 0.005 % | -0.05 % |
 | sg13g2_dlhq_1 falling | 0.021 ps | 2.03 %, a miss | +9.4 % |
 
-Four cells pass every check and are published in lib/. Two miss and stay out, each with its row in signoff/pending. On sg13g2_dlhq_1, data falling, the readings scatter below about 1.3e-15 s even at reltol 1e-6 (the local slope runs 39 ps, 64 ps, 27 ps and 66 ps over the first four grid intervals), so tau at the production step sits 2.03 % above the rerun's. On sg13g2_sdfbbp_1, data falling, Tw is 68.3 ps and the fitted range runs to 5.6e-12 s, where the log line bends (its local slope falls from 57.8 ps to 51.7 ps over the top decade of the range), so Tw refitted from the odd grid points comes out 1.50 ps above the fit of the even ones.
+Four cells pass every check and are published in lib/. Two miss and stay out, each with its row in signoff/pending. On sg13g2_dlhq_1, data falling, the readings scatter below about 2.4e-15 s even at reltol 1e-6 (the local slope runs 39 ps, 64 ps, 27 ps and 66 ps over the first four grid intervals), so tau at the production step sits 2.03 % above the rerun's. On sg13g2_sdfbbp_1, data falling, Tw is 68.3 ps and the fitted range runs to 5.6e-12 s, where the log line bends (its local slope falls from 57.8 ps near 1e-13 s to 51.7 ps at the top of the range), so Tw refitted from the odd grid points comes out 1.50 ps above the fit of the even ones.
 
 The cells behave unlike the plan's model in four ways.
 
 1. Both latches drift through 50 % while still undecided, data rising. On sky130_fd_sc_hd__dlxtp_1 tau reads 50.71 ps at 50 % and 56.90 ps at the band, with c 24 ps above c'. On sg13g2_dlhq_1 c exceeds c' by 74 ps.
 2. On sg13g2_dlhq_1, data rising, the late side is the one that does not capture, and the two sides resolve with different slopes. The late side gives tau 65.62 ps and Tw 1.868 ps, and the capture side fitted alone gives tau 52.86 ps and Tw 8.901 ps (printed by `asyncsettle characterise` and kept in build/fits).
-3. The scan flip-flop does not resolve like sg13g2_dfrbp_1. Its tau is 14 % lower data rising and 20 % lower data falling, and its Tw 1.5 and 2.8 times larger. Its master latch is built from gates that take SET_B and RESET_B, where dfrbp_1's holds RESET_B in one transistor of its loop.
+3. The scan flip-flop does not resolve like sg13g2_dfrbp_1. Its tau is 14 % lower data rising and 20 % lower data falling, and its Tw 1.5 and 2.8 times larger.
 4. The log region of sg13g2_dlhq_1 is short. Its Tw is 1.9 ps and 5.7 ps, so the fitted range ends at 1.8e-13 s and 3.2e-13 s, and the scatter at its low end weighs on the fit.
 
 sky130_fd_sc_hd__dfrtp_4 resolves more slowly than dfxtp_1 (tau 7 % and 15 % higher), with a wider window, and the late side of every flip-flop edge is its capture side. Against the libraries made at a 5 ps step and reltol 1e-4 (commit 0b5b925), the two flip-flops committed before moved by at most 0.21 ps in s0, 0.2 % in tau and 1.9 % in Tw.
@@ -239,7 +239,7 @@ The clear and preset pins, from the same run, at the fastest slews (10 ps for co
 | pulse width of RESET_B low (10, 500, 1500 ps slew) | 336.9, 762.8, 1432.5 ps | 114.8, 453.4, 741.4 ps | 145.9, 342.1, 538.8 ps |
 | pulse width of SET_B low | none | none | 87.7, 334.4, 512.4 ps |
 
-On sky130_fd_sc_hd__dfrtp_4 RESET_B clears the slave and only opens the master's loop, so a release up to 209 ps after the clock edge still lets the edge store the one, and the release must come 275 ps after the edge to be ignored.
+On sky130_fd_sc_hd__dfrtp_4 a release of RESET_B up to 209 ps after the clock edge still lets the edge store the one within the push-out, and the release must come 275 ps after the edge for the edge to be ignored.
 
 | Sign-off figure (`.ci/run` on a clean clone of 286ec6e, 2026-12-20) | sky130hd | sg13g2 |
 |---|---|---|
