@@ -7,7 +7,7 @@ CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxt
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 CONVERGENCE := sky130_fd_sc_hd__dfxtp_1:rise,sky130_fd_sc_hd__dlxtp_1:rise,sg13g2_dfrbp_1:fall,sg13g2_dlhq_1:fall
 
-.PHONY: all characterise check test clean
+.PHONY: all characterise check test study clean
 
 all: characterise
 
@@ -36,5 +36,9 @@ check: $(VENV)/installed $(NETLISTS)
 test: $(VENV)/installed $(NETLISTS)
 	$(PYTHON) -m pytest -q tests
 
+# Sweep study of every cell: source checks and full settling-time histograms against the direct method
+study: $(VENV)/installed $(NETLISTS)
+	$(PYTHON) -m asyncsettle sweep $(CELLS) --report reports/sweep.md
+
 clean:
-	rm -rf build/runs build/lib build/fits build/reports
+	rm -rf build/runs build/lib build/fits build/reports build/sweep

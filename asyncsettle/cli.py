@@ -7,12 +7,14 @@ import sys
 import threading
 from pathlib import Path
 
-from . import __version__, cells, characterise, checks, direct, kits, liberty, limits, netlists, nldm, runner
+from . import __version__, cells, characterise, checks, direct, kits, liberty, limits, netlists, nldm, runner, study, sweep
 from .cells import ROOT
 
 OUT = ROOT / "build" / "lib"
 REPORT = ROOT / "build" / "reports" / "metastability.csv"
 CONVERGENCE = "sky130_fd_sc_hd__dlxtp_1:rise"
+SWEEP_REPORT = ROOT / "build" / "reports" / "sweep.md"
+SWEEP_PLOTS = ROOT / "build" / "sweep"
 
 
 class UsageError(ValueError):
@@ -30,7 +32,7 @@ class Parser(argparse.ArgumentParser):
 BAD_INPUT = (UsageError, cells.CellError, kits.KitError, netlists.NetlistError, runner.NgspiceMissing,
              runner.SettingError)
 FAILURE = (direct.MethodError, nldm.TableError, liberty.LibertyError, limits.LimitsError, checks.CheckError,
-           runner.SimulationError)
+           runner.SimulationError, sweep.SweepError)
 
 
 def _command(name):
@@ -42,8 +44,18 @@ def _fresh(arguments):
         os.environ[runner.FRESH] = "1"
 
 
+def _tools(arguments, chosen):
+    # Check kits and tools, ngspice ahead of signoff, then take --fresh
+    for kit in {cell.kit.name: cell.kit for cell in chosen}.values():
+        kit.check()
+    runner.workers()
+    runner.simulator()
+    netlists.ensure(chosen)
+    _fresh(arguments)
+
+
 def _characterise(arguments):
-    # Check every input before anything runs, tools last and ngspice ahead of signoff
+    # Check every input before anything runs, tools last
     chosen = []
     for name in dict.fromkeys(arguments.cells):
         cell = cells.load(name)
@@ -55,13 +67,7 @@ def _characterise(arguments):
             if not reuse[cell.name].is_file():
                 raise UsageError(f"--attributes-only takes the tables of {cell.name} from {reuse[cell.name]}, "
                                  f"which does not exist")
-    for kit in {cell.kit.name: cell.kit for cell, _ in chosen}.values():
-        kit.check()
-    runner.workers()
-    runner.simulator()
-    netlists.ensure([cell for cell, _ in chosen])
-
-    _fresh(arguments)
+    _tools(arguments, [cell for cell, _ in chosen])
     failures = characterise.run_all(chosen, arguments.out, reuse, _command("characterise"))
     for failure in failures:
         print(f"asyncsettle: {failure}", file=sys.stderr)
@@ -80,6 +86,22 @@ def _check(arguments):
 
     _fresh(arguments)
     return checks.main(arguments.libraries, target, arguments.report, _command("check"), arguments.publish)
+
+
+def _sweep(arguments):
+    # Check every input before anything runs
+    if arguments.spacing is not None and not 0 < arguments.spacing <= 1:
+        raise UsageError(f"--spacing {arguments.spacing!r} is not a fraction of Tw between 0 and 1")
+    try:
+        chosen = study.targets_of(arguments.cells)
+    except ValueError as error:
+        raise UsageError(str(error)) from None
+    _tools(arguments, [cell for cell, _ in chosen])
+    outcome = study.main(arguments.cells, arguments.spacing, arguments.sources_only, arguments.report, arguments.plots,
+                         _command("sweep"))
+    for miss in outcome.misses:
+        print(f"asyncsettle: {miss}", file=sys.stderr)
+    return 1 if outcome.misses else 0
 
 
 def _cells(arguments):
@@ -125,6 +147,24 @@ def parser():
     check.add_argument("--fresh", action="store_true",
                        help="ignore cached logs and rerun every simulation, overwriting the cache (default: off)")
     check.set_defaults(handler=_check)
+
+    rational = commands.add_parser("sweep", help="rational-frequency sweep: source checks and settling-time histograms",
+                                   description="Check the sweep's sources and fit the settling-time histogram of each "
+                                               "named cell and data edge against the direct method.")
+    rational.add_argument("cells", nargs="+", metavar="CELL[:EDGE]",
+                          help="cell, or cell and data edge (rise or fall); a cell alone runs both edges")
+    rational.add_argument("--spacing", type=float, metavar="FRACTION",
+                          help="lattice spacing Tc / Q as a fraction of Tw (default: histogram_spacing_of_tw of "
+                               "spec/limits.toml)")
+    rational.add_argument("--sources-only", action="store_true",
+                          help="run the position and jitter checks only (default: off, histograms too)")
+    rational.add_argument("--report", type=Path, default=SWEEP_REPORT, metavar="MD",
+                          help="report of the checks and fits (default: build/reports/sweep.md)")
+    rational.add_argument("--plots", type=Path, default=SWEEP_PLOTS, metavar="DIR",
+                          help="folder of the histogram plots, one PNG per cell and edge (default: build/sweep)")
+    rational.add_argument("--fresh", action="store_true",
+                          help="ignore cached logs and rerun every simulation, overwriting the cache (default: off)")
+    rational.set_defaults(handler=_sweep)
 
     listing = commands.add_parser("cells", help="list the described cells with their kit and corners",
                                   description="List the described cells, one a line, with kit and corners.")

@@ -79,6 +79,18 @@ def records(log):
     return found
 
 
+def attached(log, output):
+    """The text of one file that run() appended to a log."""
+    start = log.find(f"\n@file {output}\n")
+    if start < 0:
+        raise SimulationError(f"the log holds no file {output}")
+    start += len(f"\n@file {output}\n")
+    end = log.find("@endfile\n", start)
+    if end < 0:
+        raise SimulationError(f"the file {output} in the log has no end")
+    return log[start:end]
+
+
 def errors(log):
     return [line.strip()[:200] for line in log.splitlines() if _ERROR.search(line)]
 
@@ -98,8 +110,12 @@ def fresh():
     return os.environ.get(FRESH) == "1"
 
 
-def run(kit, deck, name, use_cache=True):
-    """Run one deck in its own folder and return its log. A failed run raises, with deck and log kept."""
+def run(kit, deck, name, use_cache=True, outputs=()):
+    """Run one deck in its own folder and return its log. A failed run raises, with deck and log kept.
+
+    outputs names files that the deck writes in its folder. Each is appended to the log between '@file NAME' and
+    '@endfile' lines, and cached with it, so that attached() reads it back.
+    """
     digest = key(kit, deck)
     cached = BUILD / "cache" / digest[:2] / f"{digest}.log"
     if use_cache and not fresh() and cached.is_file():
@@ -129,6 +145,10 @@ def run(kit, deck, name, use_cache=True):
     if code != 0 or found:
         reason = "; ".join(found[:3]) or f"exit code {code}"
         raise SimulationError(f"ngspice failed on {name}: {reason}; deck and log kept in {folder}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise SimulationError(f"ngspice wrote no {output} on {name}; deck and log kept in {folder}")
+        log += f"\n@file {output}\n{(folder / output).read_text()}@endfile\n"
 
     # Write the cache entry whole, so that a concurrent reader never sees half a log
     cached.parent.mkdir(parents=True, exist_ok=True)

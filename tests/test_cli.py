@@ -104,3 +104,23 @@ def test_convergence_list_is_checked_whole(text, tmp_path, capsys):
     assert run_cli(["check", str(characterise.LIBRARY / "sky130hd" / "sky130_fd_sc_hd__dfxtp_1__tt.lib"),
                     "--convergence", text, "--report", str(tmp_path / "report.csv")]) == 2
     assert not (tmp_path / "report.csv").exists()
+
+
+@pytest.mark.parametrize("argv", [["sweep", "nokit_cell"], ["sweep", "sky130_fd_sc_hd__dfxtp_1:up"],
+                                  ["sweep", "sky130_fd_sc_hd__dfxtp_1", "--spacing", "0"],
+                                  ["sweep", "sky130_fd_sc_hd__dfxtp_1", "--spacing", "1.5"]])
+def test_sweep_refuses_bad_inputs_before_running(argv, tmp_path, capsys):
+    print(f"cli: asyncsettle {' '.join(argv)} is refused with status 2 and writes no report")
+    report = tmp_path / "sweep.md"
+    assert run_cli([*argv, "--report", str(report)]) == 2
+    assert "asyncsettle:" in capsys.readouterr().err
+    assert not report.exists()
+
+
+def test_sweep_targets_keep_order_and_merge_edges():
+    print("cli: CELL and CELL:EDGE words give each cell once, with its edges in the order named")
+    from asyncsettle import study
+    found = study.targets_of(["sky130_fd_sc_hd__dlxtp_1:fall", "sky130_fd_sc_hd__dfxtp_1",
+                              "sky130_fd_sc_hd__dlxtp_1:rise", "sky130_fd_sc_hd__dlxtp_1:fall"])
+    assert [(cell.name, edges) for cell, edges in found] == [
+        ("sky130_fd_sc_hd__dlxtp_1", ["fall", "rise"]), ("sky130_fd_sc_hd__dfxtp_1", ["rise", "fall"])]
