@@ -10,6 +10,7 @@ import numpy as np
 from . import cells, checks, direct, runner, sweep
 
 FAILURES = (sweep.SweepError, direct.MethodError, runner.SimulationError)
+WORDS = {"rise": "rising", "fall": "falling"}
 
 
 @dataclass
@@ -225,13 +226,14 @@ def write_report(path, outcome, command, spacing, table, sources_only):
                 f"{_pct(fit.tw, reference['tw_capture'])} | {fit.phase:.3f} | {_ps(fit.worst_residual)} | "
                 f"{_late(late, 'tau')} | {_late(late, 'tw')} |")
         for result in outcome.edges:
-            if result.alone:
-                lines += ["", f"{result.cell}, data {result.edge}: {result.alone} cycles ran one a deck, because ngspice "
-                              f"stopped their {sweep.CHUNK}-cycle deck with a time step too small."]
+            if result.retried:
+                lines += ["", f"{result.cell}, data {WORDS[result.edge]}: {result.retried} cycles ran again at a maximum step of "
+                              f"{sweep.RETRY.max_step * 1e12:g} ps, because ngspice stopped their deck with a time step "
+                              f"too small."]
         sided = [result for result in outcome.edges if result.direct["side"] != 1]
         for result in sided:
             lines.append("")
-            lines.append(f"{result.cell}, data {result.edge}: the direct method's late side is the early one, so its "
+            lines.append(f"{result.cell}, data {WORDS[result.edge]}: the direct method's late side is the early one, so its "
                          f"written tau {_ps(result.direct['tau'])} ps and Tw {_ps(result.direct['tw'], 3)} ps are not "
                          f"the capture side's figures above.")
         lines += ["", "tau_loop is not built yet, so the sweep is set against the fitted tau only."]
@@ -251,20 +253,22 @@ def plot(result, path):
 
     times = np.sort(np.asarray(result.settling) - result.td)[::-1] * 1e12
     counts = result.censored + 1 + np.arange(len(times))
-    fit = result.fits[sweep.STARTS[0]]
     reference = result.direct
     line = np.linspace(0, max(times.max(), 1e-3), 200)
     scale = 1 / result.spacing
     figure, axes = pyplot.subplots(figsize=(6, 4))
     axes.semilogy(times, counts, drawstyle="steps-post", label="survival count N(t)")
-    axes.semilogy(line, scale * fit.tw * np.exp(-line / (fit.tau * 1e12)) + fit.phase,
-                  label=f"sweep: tau {fit.tau * 1e12:.2f} ps, Tw {fit.tw * 1e12:.3f} ps")
+    for start, found in result.fits.items():
+        if isinstance(found, str):
+            continue
+        drawn = axes.semilogy(line, scale * found.tw * np.exp(-line / (found.tau * 1e12)) + found.phase,
+                              label=f"sweep from {start:g} tau: tau {found.tau * 1e12:.2f} ps, Tw {found.tw * 1e12:.3f} ps")
+        axes.axvline(found.start * 1e12, color=drawn[0].get_color(), linewidth=0.5)
     axes.semilogy(line, scale * reference["tw_capture"] * np.exp(-line / (reference["tau_capture"] * 1e12)), "--",
                   label=f"direct: tau {reference['tau_capture'] * 1e12:.2f} ps, Tw {reference['tw_capture'] * 1e12:.3f} ps")
-    axes.axvline(fit.tau * 1e12, color="grey", linewidth=0.5)
     axes.set_xlabel("t, settling time past td (ps)")
     axes.set_ylabel("cycles settling later than td + t")
-    axes.set_title(f"{result.cell}, data {result.edge}, Q = {result.q}")
+    axes.set_title(f"{result.cell}, data {WORDS[result.edge]}, Q = {result.q}")
     axes.set_ylim(0.5, None)
     axes.legend(fontsize=8)
     path.parent.mkdir(parents=True, exist_ok=True)

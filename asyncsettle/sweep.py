@@ -1,7 +1,7 @@
 """Rational-frequency sweep"""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from fractions import Fraction
 from typing import Optional
 
@@ -17,6 +17,9 @@ STARTS = (1.0, 2.3)
 
 # Window runs per deck, so that one ngspice process serves many cycles
 CHUNK = 40
+
+# The direct method's settings with a maximum step 2e-5 shorter, for a deck stopped with a time step too small
+RETRY = decks.Tolerance(decks.DIRECT.reltol, 0.99871e-12)
 
 
 class SweepError(RuntimeError):
@@ -477,23 +480,21 @@ def offset_parameters(lead):
 
 
 def _chunk_job(cell, corner, setting, edge, chunk, name):
-    """One deck of cycles, or one deck a cycle where ngspice stops the shared deck with a time step too small.
+    """One deck of cycles, run again at the retry step where ngspice stops it with a time step too small.
 
-    A run inside a long control loop can stop at a data corner with a time step too small, while the same cycle runs
-    clean as the first run of a deck (sky130_fd_sc_hd__dfrtp_4, data rising, lead 75.29 ps), so the history of the
-    process is the cause. Any other failure, or a cycle that fails alone too, stops the job.
+    A data corner can fall where ngspice's steps leave it a rounding error away, and the run then stops with a time
+    step too small (sky130_fd_sc_hd__dfrtp_4, data rising, lead 75.366 ps, at a data corner). A maximum step 2e-5
+    shorter moves the steps off it, and moved that cycle's band exit by 2 fs. Any other failure, or a second stop,
+    fails the job.
     """
     try:
         return _cycles(cell, corner, setting, edge, chunk, name), 0
     except runner.SimulationError as error:
-        if "timestep too small" not in str(error).lower() or len(chunk) == 1:
+        if "timestep too small" not in str(error).lower():
             raise
-        runner.progress(f"{name}: ngspice stopped with a time step too small, so its {len(chunk)} cycles run one a deck")
-    rows = []
-    for index, lead in chunk:
-        found, edge_time = _cycles(cell, corner, setting, edge, [(index, lead)], f"{name}-{index}")
-        rows += found
-    return (rows, edge_time), len(chunk)
+        runner.progress(f"{name}: ngspice stopped with a time step too small, so its {len(chunk)} cycles run again "
+                        f"at a maximum step of {RETRY.max_step * 1e12:g} ps")
+    return _cycles(cell, corner, replace(setting, tolerance=RETRY), edge, chunk, f"{name}-retry"), len(chunk)
 
 
 def _cycles(cell, corner, setting, edge, chunk, name):
@@ -504,12 +505,12 @@ def _cycles(cell, corner, setting, edge, chunk, name):
 
 
 def run_cycles(cell, corner, setting, edge, cycles, what):
-    """Each cycle one short run, in decks of CHUNK cycles side by side; returns rows, the edge time and the cycles run alone."""
+    """Each cycle one short run, in decks of CHUNK cycles side by side; returns rows, the edge time and the cycles run again at the retry step."""
     chunks = [cycles[at:at + CHUNK] for at in range(0, len(cycles), CHUNK)]
     jobs = [(cell, corner, setting, edge, chunk, f"{cell.name}-sweep-{edge}-{at:03d}") for at, chunk in enumerate(chunks)]
     results = runner.parallel(_chunk_job, jobs, what)
     rows = [row for (found, _), _ in results for row in found]
-    return rows, results[0][0][1], sum(alone for _, alone in results)
+    return rows, results[0][0][1], sum(retried for _, retried in results)
 
 
 @dataclass
@@ -580,7 +581,7 @@ class EdgeSweep:
     settling: list
     direct: dict
     reference_runs: int
-    alone: int = 0
+    retried: int = 0
 
 
 def capture_side_window(result):
@@ -607,7 +608,7 @@ def sweep_edge(cell, corner, edge, result, normal, spacing_of_tw=None, table=Non
     runner.progress(f"{cell.name} {edge}: Q = {chosen.q}, {len(chosen.window)} window cycles and {len(chosen.far)} far ones")
 
     found = references(cell, corner, setting, edge)
-    rows, edge_time, alone = run_cycles(cell, corner, setting, edge, chosen.window, f"{cell.name} {edge} window cycles")
+    rows, edge_time, retried = run_cycles(cell, corner, setting, edge, chosen.window, f"{cell.name} {edge} window cycles")
     settling, censored, captured_leads, missed_leads = [], 0, [], []
     for index, lead, record in rows:
         reading = direct.read(record, cell.fitted[0], corner.vdd, edge_time)
@@ -638,11 +639,11 @@ def sweep_edge(cell, corner, edge, result, normal, spacing_of_tw=None, table=Non
             if start == STARTS[0]:
                 raise
             fits[start] = str(error)
-    far_worst, far_passed, far_lead, far_alone = far_check(cell, corner, setting, edge, chosen, found, tau)
+    far_worst, far_passed, far_lead, far_retried = far_check(cell, corner, setting, edge, chosen, found, tau)
     return EdgeSweep(cell.name, edge, chosen.q, chosen.spacing, len(chosen.window), len(chosen.far), len(settling),
                      censored, s0, td, fits, far_worst, far_passed, far_lead, settling,
                      {"tau": result.tau, "tw": result.tw, "s0": result.s0, "td": result.td, "side": result.side,
-                      "tau_capture": tau, "tw_capture": tw}, len(reference_leads(cell, period)), alone + far_alone)
+                      "tau_capture": tau, "tw_capture": tw}, len(reference_leads(cell, period)), retried + far_retried)
 
 
 def lattice_balance(captured, missed, what):
@@ -657,7 +658,7 @@ def lattice_balance(captured, missed, what):
 
 def far_check(cell, corner, setting, edge, chosen, found, tau):
     """Worst settling of the far cycles past their reference delays, in units of tau; each must stay below tau / 2."""
-    rows, edge_time, alone = run_cycles(cell, corner, setting, edge, chosen.far, f"{cell.name} {edge} far cycles")
+    rows, edge_time, retried = run_cycles(cell, corner, setting, edge, chosen.far, f"{cell.name} {edge} far cycles")
     lateness = []
     for index, lead, record in rows:
         reading = direct.read(record, cell.fitted[0], corner.vdd, 0.0)
@@ -667,7 +668,7 @@ def far_check(cell, corner, setting, edge, chosen, found, tau):
             raise SweepError(f"{cell.name} {edge}: far cycle {index} at lead {lead * 1e12:.2f} ps switched before "
                              f"its decision edge")
         lateness.append((reading.at_band - expected_settling(cell, setting, lead, edge_time, found), lead))
-    return (*far_judgement(lateness, tau), alone)
+    return (*far_judgement(lateness, tau), retried)
 
 
 def far_judgement(lateness, tau):

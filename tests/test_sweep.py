@@ -6,7 +6,7 @@ from fractions import Fraction
 import numpy as np
 import pytest
 
-from asyncsettle import cells, limits, runner, sweep
+from asyncsettle import cells, decks, limits, runner, sweep
 
 PERIOD = 2e-9
 TD, TAU, TW = 385.56e-12, 69.18e-12, 5.795e-12
@@ -303,31 +303,33 @@ def test_lattice_balance_splits_the_window_in_either_order():
         sweep.lattice_balance([1e-12], [], "test")
 
 
-def test_a_deck_stopped_with_a_tiny_step_runs_again_one_cycle_a_deck(monkeypatch):
-    print("sweep: a chunk stopped with a time step too small reruns one cycle a deck; other failures still stop it")
+def test_a_deck_stopped_with_a_tiny_step_runs_again_at_the_retry_step(monkeypatch):
+    print("sweep: a deck stopped with a time step too small runs again at the retry step; other failures still stop it")
     calls = []
 
     def fake(cell, corner, setting, edge, chunk, name):
-        calls.append(len(chunk))
-        if len(chunk) > 1 and name.endswith(("tiny", "again")):
+        calls.append((name, setting.tolerance.max_step))
+        if setting.tolerance == decks.DIRECT and "tiny" in name:
             raise runner.SimulationError(f"ngspice failed on {name}: doAnalyses: TRAN:  Timestep too small")
-        if len(chunk) > 1 and name.endswith("other"):
-            raise runner.SimulationError(f"ngspice failed on {name}: singular matrix")
-        if len(chunk) == 1 and name == "deck-again-2":
-            raise runner.SimulationError(f"ngspice failed on {name}: Timestep too small")
+        if "other" in name or name == "deck-twice-retry":
+            raise runner.SimulationError(f"ngspice failed on {name}: Timestep too small" if "twice" in name else "singular matrix")
+        if name == "deck-twice":
+            raise runner.SimulationError("Timestep too small")
         return [(index, lead, {"label": str(index)}) for index, lead in chunk], 2e-9
 
     monkeypatch.setattr(sweep, "_cycles", fake)
+    setting = sweep.SweepSetting(50e-12, 50e-12, 5e-15, PERIOD, 1e-9, decks.DIRECT, period=PERIOD)
     chunk = [(1, 1e-12), (2, 2e-12), (3, 3e-12)]
-    (rows, edge_time), alone = sweep._chunk_job(None, None, None, "rise", chunk, "deck-tiny")
-    assert [row[0] for row in rows] == [1, 2, 3] and alone == 3 and calls == [3, 1, 1, 1]
-    assert sweep._chunk_job(None, None, None, "rise", chunk, "deck-fine") == (([(1, 1e-12, {"label": "1"}),
-                                                                               (2, 2e-12, {"label": "2"}),
-                                                                               (3, 3e-12, {"label": "3"})], 2e-9), 0)
+    (rows, edge_time), again = sweep._chunk_job(None, None, setting, "rise", chunk, "deck-tiny")
+    assert [row[0] for row in rows] == [1, 2, 3] and again == 3
+    assert calls == [("deck-tiny", decks.DIRECT.max_step), ("deck-tiny-retry", sweep.RETRY.max_step)]
+    assert sweep._chunk_job(None, None, setting, "rise", chunk, "deck-fine")[1] == 0
     with pytest.raises(runner.SimulationError, match="singular"):
-        sweep._chunk_job(None, None, None, "rise", chunk, "deck-other")
-    with pytest.raises(runner.SimulationError, match="deck-again-2"):
-        sweep._chunk_job(None, None, None, "rise", chunk, "deck-again")
+        sweep._chunk_job(None, None, setting, "rise", chunk, "deck-other")
+    with pytest.raises(runner.SimulationError, match="deck-twice-retry"):
+        sweep._chunk_job(None, None, setting, "rise", chunk, "deck-twice")
+    assert sweep.RETRY.reltol == decks.DIRECT.reltol
+    assert sweep.RETRY.max_step / decks.DIRECT.max_step == pytest.approx(1 - 2e-5, rel=1e-6)
 
 
 # Far cycles
