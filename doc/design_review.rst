@@ -33,13 +33,13 @@ First review
    * - 4
      - The histogram was normalised by the simulated cycles, not by Q, so Tw came out near Tc / 8.
      - high
-     - Not built yet.
-     - asyncsettle:sweep:* in signoff/pending
+     - The survival count is taken as Q Tw exp(-t / tau) / Tc plus the lattice's phase, with Q the whole sequence's length.
+     - tests/test_sweep.py, estimator on the exact lattice and normalisation by Q
    * - 5
      - The jitter check against the nominal sigma failed a correct simulator about one time in three.
      - medium
-     - Not built yet.
-     - asyncsettle:sweep:* in signoff/pending
+     - Each position's spread is held to the root-sum-square of the deviations injected there, each lead to its ideal value plus the injected jitter, and the ratio to the nominal spread is reported.
+     - tests/test_sweep.py, jitter bounds in both senses; reports/sweep.md, jitter table
    * - 6
      - MTBF could be off by two with no check seeing it, because the fitted Tw is one-sided.
      - high
@@ -53,8 +53,8 @@ First review
    * - 8
      - A 1 % of td rule failed the far cycles of latches in the sweep.
      - medium
-     - Not built yet.
-     - asyncsettle:sweep:* in signoff/pending
+     - A far cycle must settle less than tau / 2 after its reference, a latch's being the later of its transparent and opening-edge settlings (case 47).
+     - tests/test_sweep.py, far cycles; reports/sweep.md, far-cycle column
    * - 9
      - The tie of setup to the metastability constants had no point where both hold.
      - medium
@@ -101,8 +101,8 @@ Second review
    * - 3
      - A histogram fit from t = tau includes settling that is not yet exponential, so its tau reads low.
      - medium
-     - Not built yet. The fit must start at 2.3 tau, with far cycles shown to settle before that.
-     - asyncsettle:sweep:* in signoff/pending
+     - Confirmed on the flip-flops. The sweep fits from t = tau, as the plan sets it, and from t = 2.3 tau beside it. From tau it reads tau 10 % to 44 % below the direct method on the eight flip-flop edges, and from 2.3 tau 2 % to 16 % below. Every far cycle settles within 0.117 tau of its reference, well before either start.
+     - reports/sweep.md, both fits and the far-cycle column
    * - 4
      - A supply step sized from the faster previous step leaves fewer than 14 tau, so s0 and tau drift with no run failing.
      - medium
@@ -141,8 +141,8 @@ The changes made to the direct method while building it (the two-stage bisection
    * - 4
      - A fit up to Tw / 10 includes the bend of the curve, so tau reads low and Tw high, and the checks, drawn from the same range, share the error.
      - low
-     - Still open. Refitting the grids of the committed run (build/fits) on the even points up to Tw / 100 moves Tw by -4 % (dfxtp_1 rise), -20 % (dfxtp_1 fall), -12 % (dfrbp_1 rise) and -1 % (dfrbp_1 fall), and tau by at most +3 %. The fit range is the plan's and is kept until the sweep method gives a second estimate.
-     - named in the closing note of this work
+     - Still open. Refitting the grids of the committed run (build/fits) on the even points up to Tw / 100 moves Tw by -4 % (dfxtp_1 rise), -20 % (dfxtp_1 fall), -12 % (dfrbp_1 rise) and -1 % (dfrbp_1 fall), and tau by at most +3 %. The sweep gives the second estimate. Its histogram reaches about Tw / 100 past s0, and from t = 2.3 tau it reads tau 2 % to 16 % below the direct method on every flip-flop edge, so the local slope grows with depth over that whole range. The fit range is the plan's and is kept.
+     - reports/sweep.md, fit from 2.3 tau
    * - 5
      - The tight maximum step was given both as 1 ps and as 0.99873 ps.
      - low
@@ -231,8 +231,8 @@ Second simulations of the latches showed their outputs drifting through 50 % whi
    * - 25
      - The sweep's far-cycle check of a latch would compare a band reading with a 50 % opening-edge delay, and fail every far cycle whose data changed in the closed phase.
      - medium
-     - Not built yet. The direct method's reading gives the 50 % and the band time of every output from the same deck, which the sweep will use for its reference delays.
-     - asyncsettle:sweep:* in signoff/pending
+     - The sweep's reference captures run in its own bench and are read at the band, like its settling times.
+     - reports/sweep.md, far-cycle column on both latches
    * - 26
      - The early side's window referenced to its own 10 % point comes out five to seven times too large on dlxtp_1.
      - medium
@@ -271,8 +271,8 @@ The direct method, tables and Liberty groups were extended to sky130_fd_sc_hd__d
    * - 30
      - The sweep, the chain bench and the supply sweep have no step rule, and a 5 ps step there would show up as a difference from the direct constants.
      - medium
-     - Every deck that is compared with the direct constants takes the direct method's step. The dense breakpoint source was not taken, because a corner just before a data corner stopped ngspice.
-     - asyncsettle:sweep:*, asyncsettle:mtbf:chain and asyncsettle:supply:* in signoff/pending
+     - Every deck that is compared with the direct constants takes the direct method's step. The dense breakpoint source was not taken, because a corner just before a data corner stopped ngspice. The sweep's histogram runs use the direct method's settings.
+     - asyncsettle/sweep.py for the sweep; asyncsettle:mtbf:chain and asyncsettle:supply:* in signoff/pending
    * - 31
      - On sg13g2_dlhq_1, data rising, the written tau and Tw come from the non-capturing side (tau 65.6 ps), while the capture side alone gives about 53 ps, and the 50 % figures come from the capture side.
      - high
@@ -300,3 +300,69 @@ The direct method, tables and Liberty groups were extended to sky130_fd_sc_hd__d
      - tests/test_latch.py, latch td by hand
 
 The make at fe39a38 then left two cells out of lib/, each with its row in signoff/pending. sg13g2_dlhq_1, data falling, missed the convergence of tau (2.03 % against 2 %), because its readings scatter below about 2.4e-15 s even at reltol 1e-6. sg13g2_sdfbbp_1, data falling, missed Tw refitted from the unseen points (1.50 ps against 1 ps), because its window is 68.3 ps and its log line bends within the fitted range up to Tw / 10. It missed by the same amount at reltol 1e-4, and its readings run smooth (the local slope moves by at most 1.04 ps between neighbouring grid points), so the bend and not the settings is the cause. Neither bound was eased, and neither fit range was moved to pass.
+
+Review of the sweep method
+--------------------------
+
+The sweep method was built as the plan's section Sweep method describes, with these changes. The survival count carries the lattice's phase, and the latest cycle is counted but not fitted. The fit starts at multiples of the direct method's tau, at tau and at 2.3 tau. Each cycle runs on the direct method's bench with the clock at the sweep's period, a setting edge standing in for the measurement system's reset. Q and the window follow the capture side's Tw. The position and jitter decks write their waveforms with `wrdata`. One fresh review saw only the issue and the changed plan (the user guide's section The sweep method), by reading, and ran nothing. Its findings were then worked against the built code and the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - If the data's PWL were built from the positions, the position check would compare the lattice with itself, and a drift of Ta would never reach the deck.
+     - high
+     - Already so in the code, and now said in the user guide. The source times are placed every Ta from the first data edge, and the positions come from the formula in separate code. The planted fault runs the data at Tc (Q + P + 0.001) / Q, which puts the last edge of each sequence 1.8 ps (Q = 10) and 1.98 ps (Q = 100) off its position.
+     - the rational-drift [[fault]] of signoff/sky130hd.toml; tests/test_sweep.py, drift caught in ngspice
+   * - 41
+     - The leads of the histogram runs are never read back, and six-digit times would put the second-latest cycle 9 % of a spacing off.
+     - medium
+     - Partly taken. Each lead reaches the deck as a six-digit part and its remainder, summed in the deck, the direct method's own way, so no time is written with six digits. A read-back of every run was not added, because a measure rounds to seven digits and a waveform file a run is bulk. The lattice's s0 lies 0.015 ps from the direct method's on sky130_fd_sc_hd__dfxtp_1, data rising, at a spacing of 0.058 ps.
+     - tests/test_sweep.py, split lead sums back within 1e-24 s; tests/test_simulation.py, twelve-digit offset reaches the deck; the s0 columns of reports/sweep.md
+   * - 42
+     - The CI sample was not named, and at Tw / 10 the fits have too few points.
+     - medium
+     - CI runs sky130_fd_sc_hd__dlxtp_1, data falling, at Tw / 20 (342 runs). The fit from tau has enough cycles there, and the fit from 2.3 tau reports too few. The run-away figure is now given at the full spacing.
+     - .ci/run; doc/user_guide.md, The sweep method
+   * - 43
+     - Tw moves with td as exp(difference / tau), so a td defined differently from the direct method's would make a false finding, as would a comparison with a two-sided or other-side Tw.
+     - medium
+     - Both td are normal captures read at the band, with the data 500 ps ahead in the sweep's bench and 1 ns ahead in the direct method's. They differ by at most 0.14 ps, which moves Tw by 0.2 %. The report gives both, and the direct figures in every row are the capture side's.
+     - reports/sweep.md, td columns
+   * - 44
+     - A gate of one spacing (57 fs) on the lattice's s0 can fail a correct simulator, because the two benches differ.
+     - medium
+     - Taken. The lattice's s0 must lie within the balance-point bound of spec/limits.toml (1 ps) of the direct method's, and the difference is reported. The largest was 0.23 ps (sg13g2_dfrbp_1, data falling), where one spacing is 0.24 ps, so a gate of one spacing would have passed it by 0.01 ps.
+     - reports/sweep.md, s0 columns
+   * - 45
+     - The root-sum-square leaves out the sample covariance of the two sequences, so about one run in twenty misses somewhere with a correct simulator, and the ratio to the nominal spread was not in the plan.
+     - medium
+     - The report gives each position's ratio to the injected and to the nominal spread and the correlation of the two sequences there. With the specified seeds every position passes, the largest correlation being 0.080 in size. A miss makes `asyncsettle sweep` exit 1 and would stand in signoff/pending with its figure.
+     - reports/sweep.md, jitter table
+   * - 46
+     - The report's contents were not named.
+     - low
+     - The report names its run, gives the fit from tau as the sweep's figures with the fit from 2.3 tau beside it, and the plot of each edge goes under build/sweep.
+     - reports/sweep.md
+   * - 47
+     - With Q odd a lead falls on the opening edge of a latch, where neither reference applies, and data within the opening ramp passes more slowly than either.
+     - low
+     - Taken. A latch's far cycle is held to the later of its two normal settlings, data plus transparent delay and opening edge plus opening-edge delay. Under the earlier rule, a data edge 17.5 ps after the opening edge of sky130_fd_sc_hd__dlxtp_1, data falling, came 0.489 tau late against a bound of 0.5, and 0.043 tau late under the new one.
+     - tests/test_sweep.py, latch far cycle held to the later path
+   * - 48
+     - ngspice merges breakpoints closer than its minimum break, so jittered corners could be moved.
+     - low
+     - Not taken. At the deck's 250 ps maximum step the minimum break is about 12.5 fs, far below the 0.1 ps bound, and the jitter deck's worst edge error is 2.7e-21 s.
+     - tests/test_sweep.py, jitter deck read back within 0.1 ps
+   * - 49
+     - The run counts ignored the 1601st window cycle.
+     - low
+     - Given as ranges, 3242 to 3244 runs for a flip-flop and 3244 to 3246 for a latch.
+     - doc/user_guide.md, The sweep method
+

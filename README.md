@@ -1,6 +1,6 @@
 # asyncsettle
 
-asyncsettle measures the metastability resolution constant tau and the window Tw of open-kit flip-flops and latches with ngspice, and writes them, together with clock-to-Q (for a latch GATE-to-Q and D-to-Q), setup/hold and clear tables, into one Liberty file per cell that OpenSTA and Yosys read. tau and Tw come from the direct balance-point method: the data-to-clock offset is bisected to the balance point s0, and the clock-to-Q delay, read where the output last leaves the band between 10 % and 90 % of the supply, is fitted on a logarithmic grid of offsets dt = s - s0 as tcq = td + tau ln(Tw / dt). A latch decides at its closing edge (GATE falling).
+asyncsettle measures the metastability resolution constant tau and the window Tw of open-kit flip-flops and latches with ngspice, and writes them, together with clock-to-Q (for a latch GATE-to-Q and D-to-Q), setup/hold and clear tables, into one Liberty file per cell that OpenSTA and Yosys read. tau and Tw come from the direct balance-point method: the data-to-clock offset is bisected to the balance point s0, and the clock-to-Q delay, read where the output last leaves the band between 10 % and 90 % of the supply, is fitted on a logarithmic grid of offsets dt = s - s0 as tcq = td + tau ln(Tw / dt). A latch decides at its closing edge (GATE falling). The rational-frequency sweep measures tau and Tw a second way, from the settling-time histogram of a simulated measurement sequence, and reports them against the direct method's.
 
 Every number comes from the project's own ngspice runs on the C-extracted layout netlists of the kits installed on this machine. No table is copied from a shipped library, and a failed run stops its job with deck and log kept.
 
@@ -28,7 +28,9 @@ On a fresh machine of this kind (ngspice, OpenSTA, Yosys, Magic, Netgen, the kit
 
 On a clean clone of commit fe39a38, `scripts/benchmark.py` characterised the six cells from an empty cache in 4962 s (83 min) on four cores (`taskset -c 4-7`), that is 19630 CPU seconds, and the check step of the `make` that wrote the committed libraries took 1051 s, most of it in the tight reruns of the two SG13G2 edges. While sg13g2_dlhq_1 and sg13g2_sdfbbp_1 miss their checks, `make` publishes the four cells that pass and then exits with status 1, naming the two misses and the rows they keep in signoff/pending. Simulation logs are cached under build/cache, so a second `make` with unchanged decks takes its results from the cache and took 5 s. To force fresh simulations, remove build/cache, or give `--fresh` to `asyncsettle characterise` and `asyncsettle check`.
 
-CI runs `bash .ci/run`, which rebuilds the CI sample, runs `make test` and runs the sign-off. The user guide in doc/user_guide.md gives the method, the outputs, the commands and the measured CI times.
+`make study` runs the rational-frequency sweep, which fits tau and Tw a second way, from the settling-time histogram of a simulated rational-frequency sequence, and writes reports/sweep.md with the sweep's figures against the direct method's.
+
+CI runs `bash .ci/run`, which rebuilds the CI sample, runs a sample of the sweep, runs `make test` and runs the sign-off. The user guide in doc/user_guide.md gives the method, the outputs, the commands and the measured CI times.
 
 ## Sign-off
 
@@ -43,4 +45,4 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 ## Packages
 
-The package index served every Python package the project imports: numpy, scipy, spicelib (which launches ngspice), liberty-parser (which reads and writes Liberty) and pytest.
+The package index served every Python package the project imports: numpy, scipy, spicelib (which launches ngspice), liberty-parser (which reads and writes Liberty), matplotlib (which draws the sweep's histograms) and pytest.

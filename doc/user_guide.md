@@ -1,6 +1,6 @@
 # asyncsettle user guide
 
-asyncsettle characterises flip-flops and latches of the open kits with ngspice and writes one Liberty file per cell and corner. Besides the usual clock-to-Q (for a latch GATE-to-Q and D-to-Q) and setup/hold tables, and the arcs, recovery, removal and pulse width of each clear or preset pin, each file carries the metastability resolution constant tau and the window Tw of both output edges, measured by the direct balance-point method.
+asyncsettle characterises flip-flops and latches of the open kits with ngspice and writes one Liberty file per cell and corner. Besides the usual clock-to-Q (for a latch GATE-to-Q and D-to-Q) and setup/hold tables, and the arcs, recovery, removal and pulse width of each clear or preset pin, each file carries the metastability resolution constant tau and the window Tw of both output edges, measured by the direct balance-point method. The rational-frequency sweep measures tau and Tw a second way, from a settling-time histogram, for comparison.
 
 | Cell | Kit | Kind | Decision edge | Held inputs |
 |---|---|---|---|---|
@@ -66,6 +66,47 @@ A run that fails, or a measure that finds no crossing where one is expected, sto
 | integration | gear | gear | gear | gear |
 
 The direct method runs every deck (normal delay, balance point, grid and the playback of the own checks) at the finer settings. s0 follows the data edge's passage through the open master, and at a 5 ps step it sat up to 0.78 ps from its converged value (sky130_fd_sc_hd__dlxtp_1, data rising), where the convergence bound is 0.1 ps. The step is what matters for s0, because reltol 1e-6 at 5 ps still left 0.56 ps. At the 1 ps step the readings need reltol 1e-6 as well. With 1e-4 or 1e-5 the resolution times of sg13g2_dfrbp_1, data falling, scattered by several ps below dt = 1e-14 s (the local slope swung between 41 ps and 80 ps from one grid point to the next), and its Tw refitted from the unseen points missed the 1 ps bound. The tight columns are used by the convergence rerun and by the second simulations of the tests. The steps sit just under round values, because a ramp spanning a whole number of maximum steps can stop ngspice with a time step too small at the ramp's corner.
+
+## The sweep method
+
+The sweep reproduces the rational-frequency measurement of Characterization of a Metastability Measurement System (Cantoni and Walker, Sections II and III) in ngspice. The clock runs at a period Tc of 2 ns and the data at Ta = Tc (Q + P) / Q. Each data edge n leads the clock edge it is assigned to by x_n Tc, with x_n = frac(x0 - n rho), rho = P / Q and x0 = rho / 2 (Section II.A and II.B). The data stays high for floor((Q + P) / 2) steps of Tc / Q, so its falling edges lie on the same lattice as its rising ones.
+
+The source times and the computed positions come from separate code. The data edges are placed every Ta from the first one, and the positions come from the formula in whole multiples of Tc / (2 Q), which keeps them exact however long the sequence. With x0 = rho / 2 no lead falls on a decision edge. asyncsettle/sweep.py computes both, and asyncsettle/study.py runs the checks and writes reports/sweep.md.
+
+| Part | Setting | Check |
+|---|---|---|
+| Positions | ideal sources, P = 1, Q = 10 and Q = 100, one full sequence each | every lead, rising and falling, equals its computed position within 1 ps, and the rising leads take Q distinct values spaced Tc / Q within 1 ps |
+| Jitter | Q = 10, P = 1, 200 samples a position, Gaussian jitter of 10 ps on every edge of both sources, seeds 1901 (clock) and 1902 (data) | each position's spread equals the root-sum-square of the sample deviations injected there within 10 %, and each lead equals its ideal value plus the clock's jitter less the data's within 0.1 ps |
+| Histogram | P = 1, Tc / Q below Tw / 100, the cycles within 8 Tw of s0, 20 far cycles | the captures split the window at one lead, which lies within 1 ps (the balance-point bound) of the direct method's s0, and every far cycle settles before its reference plus tau / 2 |
+
+### Position and jitter decks
+
+The position and jitter decks drive two capacitors, equal to the cell's data and clock pin capacitance from its own capacitance runs, with the PWL sources. Straight ramps of the measurement point's slew are centred on each edge. The deck writes both waveforms with `wrdata` at 16 digits, and the 50 % crossings are interpolated from them. The deck does not use `meas`, because ngspice rounds a measured time, and the `at=` value of a measure, to seven digits, which is 1 ps at 4 us. The position check finds the clock edge after each data edge in the waveform. The jitter check takes each data edge against the clock edge its cycle index assigns, so jitter can never move it to the next period. The clock's draws go to its decision edges and then its other edges, the data's to its rising and then its falling edges, so each edge's own displacement is read back by index.
+
+### Histogram runs
+
+A full sequence has Q cycles, about 35,000 for sky130_fd_sc_hd__dfxtp_1, so only the cycles whose data edge falls within 8 Tw of the direct method's s0 are simulated, one short run each, and 20 far cycles spread evenly over the rest of the period. Q and the window follow the Tw of the capture side, which is the written one unless the late side is the early one (sg13g2_dlhq_1, data rising). A window cycle's lead is taken from the nearest decision edge, so a cycle whose data follows that edge has a negative lead and does not capture.
+
+Each cycle runs on the direct method's bench and settings, with the clock at the sweep's period: a setting edge that stores the old data, the other edge Tc / 2 later, and the decision edge Tc after the setting edge. The setting edge stands in for the reset of the measurement system, which leaves the cell at the old level before each data edge. The run lasts the normal delay at the band plus 14 tau after the decision edge, with the direct method's fitted tau, and is read at the band like a direct-method run. Forty cycles share one ngspice process. A deck that ngspice stops with a time step too small runs again with a maximum step of 0.99871 ps instead of 0.99873 ps. That happened once in the full study, at a data corner of sky130_fd_sc_hd__dfrtp_4, data rising, lead 75.366 ps, where moving the bench 0.1 ps or 0.37 ps later did not help and a step 2e-5 shorter or longer did, the band exit moving by 2 fs.
+
+Each histogram also runs reference captures in the same bench and reads them at the band. A flip-flop's far cycle must leave the band less than tau / 2 after its decision-edge delay, taken with the data Tc / 4 ahead. A latch's output follows the later of two paths, the data through the open gate (its transparent delay, data Tc / 4 ahead) and the opening gate passing data that arrived while it was closed (its opening-edge delay, data 3 Tc / 4 ahead). A far cycle of a latch is held to the later of the two settlings, because data arriving within the gate's opening ramp passes more slowly than the transparent delay alone. On sky130_fd_sc_hd__dlxtp_1, data falling, a data edge 17.5 ps after the opening edge came 0.489 tau after its transparent delay, and 0.043 tau after the later of the two. The sweep's own td is the flip-flop's reference delay, or the latch's transparent delay less the lattice's s0.
+
+| Runs | Per data edge |
+|---|---|
+| window cycles | 16 Tw / (Tc / Q), 1600 or 1601 at Tw / 100 |
+| far cycles | 20 |
+| reference captures | 1 for a flip-flop, 2 for a latch |
+| per cell, both edges | 3242 to 3244 for a flip-flop, 3244 to 3246 for a latch |
+
+`make study` runs the source checks and the full histograms of the six cells. CI runs the source checks and one histogram, sky130_fd_sc_hd__dlxtp_1 with data falling at a spacing of Tw / 20, which takes 342 runs. At that spacing fewer than four cycles settle 2.3 tau past td, so its second fit reports too few cycles.
+
+### Fit of the settling times
+
+The survival count N(t) of capture-side settling times beyond td + t follows Q Tw exp(-t / tau) / Tc, with Q the length of the whole sequence. On a lattice the count is a staircase that lies up to one count off that curve, depending on where s0 falls between two positions. At t = tau the count is near 37 at a spacing of Tw / 100, so a plain fit of ln N(t), with the count taken at r - 1/2, moved tau by up to 8 % with that phase on the exact lattice of sky130_fd_sc_hd__dfxtp_1, data rising (25 positions of s0 across one spacing). The fit therefore takes the count as Q Tw exp(-t / tau) / Tc + c, with the lattice's phase c between 0 and 1. The r-th latest settling time then satisfies T = td + tau ln(Q Tw / Tc) - tau ln(r - c), and tau, Tw and c are fitted to it by least squares in time. The latest cycle is counted but not fitted, because it lies anywhere from 0 to one spacing past s0 and can reach below the simulator's floor. A cycle still inside the band at the window's end is counted as one of the latest.
+
+The fit starts at t = tau, as the plan sets it, and a second fit starts at t = 2.3 tau, where the count reaches the top of the direct method's fitted range (Tw / 10). Both starts are multiples of the direct method's tau. A start that follows the fit's own tau runs away where the curve bends above its line, because a lower tau admits more of the bend, which lowers tau again. On sky130_fd_sc_hd__dfxtp_1, data rising, at the full spacing it settled at 33.1 ps against the direct method's 69.2 ps. On settling times computed from a known tau and Tw on the exact lattice, without simulation, both fits return tau and Tw within 1e-7 (tests/test_sweep.py, within the 1 % bound for three positions of s0).
+
+The sweep's figures are compared with the direct method's in reports/sweep.md. Differences are findings, not gates.
 
 ## Tables
 
@@ -250,6 +291,18 @@ On sky130_fd_sc_hd__dfrtp_4 a release of RESET_B up to 209 ps after the clock ed
 
 The constraint figures differ from the kits' because the definitions differ. This project takes the 10 % push-out of clock-to-Q (a latch's D-to-Q, or for removal and a latch's hold a 10 % excursion from the rail), and the sign-off checks that the cell works at each setup, hold, recovery, removal and pulse width and is disturbed 30 % short of it. Before they were left out, sg13g2_dlhq_1 and sg13g2_sdfbbp_1 passed the sign-off's logic, liberty, arcs and reference checks in a run of this change with their libraries in place, and the sg13g2 arcs check then held 112 items.
 
+### The sweep against the direct method
+
+These figures come from `make study` at commit 57046ff on 2026-12-20, whose report reports/sweep.md gives every edge. The six cells took 19,457 runs and 40 more at the retry step. The first pass of `make study`, at commit 8119dda with the direct method's results cached, took 6,245 s on eight cores and about 47,000 CPU seconds, and stopped on sky130_fd_sc_hd__dfrtp_4, data rising, at the deck that needed the retry. That edge then ran again with the retry, and the `make study` at 57046ff took every result from the cache and wrote the report. Every position check passed with leads within 1e-22 s of their positions, and every jitter position within 4 % of its injected spread. The lattice's s0 lay within 0.23 ps of the direct method's (sg13g2_dfrbp_1, data falling, where the spacing is 0.24 ps), the sweep's td within 0.14 ps of the direct method's, and every far cycle within 0.117 tau of its reference.
+
+| Edges | tau from t = tau against the direct method | tau from t = 2.3 tau |
+|---|---|---|
+| sky130_fd_sc_hd__dlxtp_1, both, and sg13g2_dlhq_1 rising | -3.3 % to +3.3 % | -1.9 % to +0.7 % |
+| sg13g2_dlhq_1 falling | -11.9 % | -6.8 % |
+| the four flip-flops, eight edges | -9.8 % to -43.6 % | -1.8 % to -16.1 % |
+
+On the latches the histogram agrees with the direct method from either start, and Tw within 9 % (sg13g2_dlhq_1 rising against its capture side). On the flip-flops the survival count bends, and its slope steepens toward the deepest cycles, where it follows the direct method's line in the plots. From t = tau the fit takes in the bend, reads tau 10 % to 44 % low and Tw up to 6.8 times high, and on three edges its lattice phase runs to its bound with residuals up to 51 ps (sky130_fd_sc_hd__dfxtp_1, data rising). From t = 2.3 tau the fit starts at the top of the direct method's range, and it still reads tau up to 16 % low, because at a spacing of Tw / 100 the latest cycles lie about Tw / 100 past s0 (t near 4.6 tau), while the direct method fits down to 1e-15 s. The local slope of a flip-flop's curve therefore grows with depth over the whole range the histogram reaches, which is the bend that the fit up to Tw / 10 was suspected of in the design review. The sweep's figures are the ones from t = tau, as the plan sets them, and they are findings, not gates.
+
 ## Using it
 
 | Command | Result |
@@ -262,6 +315,10 @@ The constraint figures differ from the kits' because the definitions differ. Thi
 | `asyncsettle characterise CELL ... --attributes-only` | runs the direct method again for every named cell and takes its tables and capacitances from its library in lib/ |
 | `asyncsettle check LIB ...` | plays the written models back in ngspice and writes build/reports/metastability.csv (`--report CSV` for another file, `--convergence CELL:EDGE,...` for the tight reruns) |
 | `asyncsettle check LIB ... --publish lib` | also copies each library that passed into lib/KIT |
+| `make study` | runs the sweep's source checks and full histograms of the six cells and writes reports/sweep.md |
+| `asyncsettle sweep CELL[:EDGE] ...` | runs the source checks and the histograms of the named cells and data edges, writes build/reports/sweep.md (`--report MD`) and one plot per edge under build/sweep (`--plots DIR`) |
+| `asyncsettle sweep CELL ... --spacing F` | sets the lattice spacing Tc / Q to below F Tw instead of Tw / 100 |
+| `asyncsettle sweep CELL ... --sources-only` | runs the position and jitter checks only |
 | `asyncsettle --version` | prints the version |
 
 The commands run as `build/venv/bin/python -m asyncsettle` or, with build/venv/bin on PATH, as `asyncsettle`. Each option's help gives its default. Every command runs one worker a core (ASYNCSETTLE_WORKERS sets the count) and one ngspice process a deck, and prints its progress on lines led by the seconds since it started. `characterise` runs its cells side by side, one thread each, on one pool of workers, so that the jobs of every cell keep every core busy. A cell whose method fails is reported and written nowhere, the others go on, and the command exits 1.
@@ -271,7 +328,7 @@ Simulation logs are cached under build/cache, so a second `make` with unchanged 
 | Exit status | Meaning |
 |---|---|
 | 0 | done, and every checked library passed |
-| 1 | a method failure (no switch with data 1 ns ahead, a table whose cell centres still miss), a failed ngspice run, or a check that missed, in any of the cells given |
+| 1 | a method failure (no switch with data 1 ns ahead, a table whose cell centres still miss), a failed ngspice run, or a check that missed, in any of the cells given, and for `sweep` any position, jitter, s0 or far-cycle miss |
 | 2 | a bad input (an unknown cell, corner or kit, a PDK_ROOT without the kit, a missing library for `--attributes-only`) or a missing tool (ngspice, or `signoff` where a netlist must be extracted) |
 
 Every error is one line on standard error, and a bad input writes nothing. `check` still writes a report row for every library it was given, with the reason, when a tool is missing. Stopping a command with Ctrl-C or SIGTERM ends its workers and their ngspice runs.
