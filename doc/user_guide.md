@@ -293,7 +293,7 @@ The constraint figures differ from the kits' because the definitions differ. Thi
 
 ### The sweep against the direct method
 
-These figures come from `make study` at commit 57046ff on 2026-12-20, whose report reports/sweep.md gives every edge. The six cells took 19,457 runs and 40 more at the retry step. The first pass of `make study`, at commit 8119dda with the direct method's results cached, took 6,245 s on eight cores and about 47,000 CPU seconds, and stopped on sky130_fd_sc_hd__dfrtp_4, data rising, at the deck that needed the retry. That edge then ran again with the retry, and the `make study` at 57046ff took every result from the cache and wrote the report. Every position check passed with leads within 1e-22 s of their positions, and every jitter position within 4 % of its injected spread. The lattice's s0 lay within 0.23 ps of the direct method's (sg13g2_dfrbp_1, data falling, where the spacing is 0.24 ps), the sweep's td within 0.14 ps of the direct method's, and every far cycle within 0.117 tau of its reference.
+These figures come from `make study` at commit 57046ff on 2026-12-20, whose report reports/sweep.md gives every edge. The six cells took 19,457 runs and 40 more at the retry step. The first pass of `make study`, at commit 8119dda with the direct method's results cached, took 6,245 s on eight cores and about 47,000 CPU seconds, and stopped on sky130_fd_sc_hd__dfrtp_4, data rising, at the deck that needed the retry. That edge then ran again with the retry, and the `make study` at 57046ff took every result from the cache and wrote the report. Every position check passed with leads within 1.1e-22 s of their positions, and every jitter position within 4 % of its injected spread. The lattice's s0 lay within 0.23 ps of the direct method's (sg13g2_dfrbp_1, data falling, where the spacing is 0.24 ps), the sweep's td within 0.14 ps of the direct method's, and every far cycle within 0.117 tau of its reference.
 
 | Edges | tau from t = tau against the direct method | tau from t = 2.3 tau |
 |---|---|---|
@@ -301,7 +301,7 @@ These figures come from `make study` at commit 57046ff on 2026-12-20, whose repo
 | sg13g2_dlhq_1 falling | -11.9 % | -6.8 % |
 | the four flip-flops, eight edges | -9.8 % to -43.6 % | -1.8 % to -16.1 % |
 
-On the latches the histogram agrees with the direct method from either start, and Tw within 9 % (sg13g2_dlhq_1 rising against its capture side). On the flip-flops the survival count bends, and its slope steepens toward the deepest cycles, where it follows the direct method's line in the plots. From t = tau the fit takes in the bend, reads tau 10 % to 44 % low and Tw up to 6.8 times high, and on three edges its lattice phase runs to its bound with residuals up to 51 ps (sky130_fd_sc_hd__dfxtp_1, data rising). From t = 2.3 tau the fit starts at the top of the direct method's range, and it still reads tau up to 16 % low, because at a spacing of Tw / 100 the latest cycles lie about Tw / 100 past s0 (t near 4.6 tau), while the direct method fits down to 1e-15 s. The local slope of a flip-flop's curve therefore grows with depth over the whole range the histogram reaches, which is the bend that the fit up to Tw / 10 was suspected of in the design review. The sweep's figures are the ones from t = tau, as the plan sets them, and they are findings, not gates.
+On the latches the histogram agrees with the direct method from either start, and Tw within 9.2 % (sg13g2_dlhq_1 rising against its capture side). On the flip-flops the survival count bends, and its slope steepens toward the deepest cycles, where it follows the direct method's line in the plots. From t = tau the fit takes in the bend, reads tau 10 % to 44 % low and Tw up to 6.8 times high, and on three edges its lattice phase runs to its bound with residuals up to 51 ps (sky130_fd_sc_hd__dfxtp_1, data rising). From t = 2.3 tau the fit starts at the top of the direct method's range, and it still reads tau up to 16 % low, because at a spacing of Tw / 100 the latest cycles lie about Tw / 100 past s0 (t near 4.6 tau), while the direct method fits down to 1e-15 s. The local slope of a flip-flop's curve therefore grows with depth over the whole range the histogram reaches, which is the bend that the fit up to Tw / 10 was suspected of in the design review. The sweep's figures are the ones from t = tau, as the plan sets them, and they are findings, not gates.
 
 ## Using it
 
@@ -357,6 +357,7 @@ These bounds are those of spec/limits.toml. The rerun also reports Tw, which has
 |---|---|
 | log10_fit.patch, the fit takes log10 of dt | rebuilt, on tau and Tw of sky130_fd_sc_hd__dfxtp_1 |
 | long_master_latch.patch, X10 of the dfxtp_1 master latch at twice its length in the netlist preparation | rebuilt, on s0, tau and Tw of sky130_fd_sc_hd__dfxtp_1 |
+| rational_drift.patch, the sweep's data source runs at Tc (Q + P + 0.001) / Q | the sweep's position check, through `asyncsettle sweep sky130_fd_sc_hd__dfxtp_1 --sources-only`, which then exits 1 |
 
 ## Notes
 
@@ -390,17 +391,18 @@ The figure to watch is the transients per output edge for tau and Tw. It is 101 
 
 ## CI time
 
-CI runs `bash .ci/run` on a fresh clone. It rebuilds sky130_fd_sc_hd__dfxtp_1 completely and the metastability attributes of sky130_fd_sc_hd__dlxtp_1 and sg13g2_dfrbp_1 (tables from lib/), plays back every committed library with the tight rerun of dlxtp_1, data rising, runs the tests and both sign-offs. These times were measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit 286ec6e on 2026-12-20, with an empty HOME and an empty cache, so on two cores. The estimates are the plan's, and its total also counts parts that are not built yet (sweep checks, MTBF, CharLib and supply-sweep samples).
+CI runs `bash .ci/run` on a fresh clone. It rebuilds sky130_fd_sc_hd__dfxtp_1 completely and the metastability attributes of sky130_fd_sc_hd__dlxtp_1 and sg13g2_dfrbp_1 (tables from lib/), plays back every committed library with the tight rerun of dlxtp_1, data rising, runs the sweep's sample, the tests and both sign-offs. These times were measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit f2038e6 on 2026-12-20, with an empty HOME and an empty cache, so on two cores. The estimates are the plan's, and its total also counts parts that are not built yet (MTBF, CharLib and supply-sweep samples).
 
 | Step | Measured on two cores | Plan's estimate |
 |---|---|---|
-| Python environment and packages | 43 s | 3 min |
-| extraction of the six netlists | 10 s | 1 min |
-| sky130_fd_sc_hd__dfxtp_1 complete | 351 s | 3 min |
-| metastability attributes of dlxtp_1 and dfrbp_1 | 268 s | 3 min |
-| own checks of the four libraries, with the tight rerun | 242 s | 4 min |
-| tests (`make test`, 209 tests) | 202 s | not estimated |
-| two sign-off runs, with the two faults | 350 s | 15 min |
-| total | 1467 s (24 min) | 44 min against a 60 min limit |
+| Python environment and packages | 59 s | 3 min |
+| extraction of the six netlists | 12 s | 1 min |
+| sky130_fd_sc_hd__dfxtp_1 complete | 584 s | 3 min |
+| metastability attributes of dlxtp_1 and dfrbp_1 | 544 s | 3 min |
+| own checks of the four libraries, with the tight rerun | 384 s | 4 min |
+| sweep sample, source checks and one histogram | 158 s | 8 min, with the CharLib and supply samples |
+| tests (`make test`, 250 tests) | 382 s | not estimated |
+| two sign-off runs, with the three faults | 631 s | 15 min |
+| total | 2755 s (46 min) | 44 min against a 60 min limit |
 
-The direct method's finer step and reltol made its runs about three times as long, which is why dfxtp_1's complete rebuild grew from 193 s at commit a6c9896 to 351 s. The two cells left out of lib/ are not rebuilt or played back in CI until they pass.
+This machine ran the unchanged steps about 1.7 times slower than the one that timed commit 286ec6e (dfxtp_1 complete took 351 s there and 584 s here). The two cells left out of lib/ are not rebuilt or played back in CI until they pass. The total leaves 14 minutes of the 60 minute limit on this machine for the mapping, MTBF, CharLib and supply-sweep samples.
