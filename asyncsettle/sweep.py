@@ -484,8 +484,8 @@ def _chunk_job(cell, corner, setting, edge, chunk, name):
 
     A data corner can fall where ngspice's steps leave it a rounding error away, and the run then stops with a time
     step too small (sky130_fd_sc_hd__dfrtp_4, data rising, lead 75.366 ps, at a data corner). A maximum step 2e-5
-    shorter moves the steps off it, and moved that cycle's band exit by 2 fs. Any other failure, or a second stop,
-    fails the job.
+    shorter moves the steps off it, and its band exit lay 2 fs from that of a step 2e-5 longer. Any other failure,
+    or a second stop, fails the job.
     """
     try:
         return _cycles(cell, corner, setting, edge, chunk, name), 0
