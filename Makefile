@@ -7,9 +7,9 @@ CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxt
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 CONVERGENCE := sky130_fd_sc_hd__dfxtp_1:rise,sky130_fd_sc_hd__dlxtp_1:rise,sg13g2_dfrbp_1:fall,sg13g2_dlhq_1:fall
 
-.PHONY: all characterise check test study clean
+.PHONY: all characterise check paths test study clean
 
-all: characterise
+all: characterise paths
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -33,6 +33,10 @@ characterise: $(VENV)/installed $(NETLISTS)
 check: $(VENV)/installed $(NETLISTS)
 	$(PYTHON) -m asyncsettle check lib/*/*.lib
 
+# Map, time and play back a two-cell design with every committed library
+paths: $(VENV)/installed $(NETLISTS)
+	$(PYTHON) -m asyncsettle paths lib/*/*.lib --report reports/timed_paths.csv
+
 test: $(VENV)/installed $(NETLISTS)
 	$(PYTHON) -m pytest -q tests
 
@@ -41,4 +45,4 @@ study: $(VENV)/installed $(NETLISTS)
 	$(PYTHON) -m asyncsettle sweep $(CELLS) --report reports/sweep.md
 
 clean:
-	rm -rf build/runs build/lib build/fits build/reports build/sweep
+	rm -rf build/runs build/lib build/fits build/reports build/sweep build/paths

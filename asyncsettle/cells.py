@@ -1,7 +1,7 @@
 """Cell descriptions"""
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kits
@@ -28,6 +28,7 @@ class Cell:
     master: dict
     liberty: dict
     constrained: tuple = ()
+    mapping: dict = field(default_factory=dict)
 
     @property
     def outputs(self):
@@ -69,7 +70,7 @@ def load(name):
     return Cell(name=name, kit=kits.kit(entry["kit"]), kind=entry["kind"], clock=entry["clock"], data=entry["data"],
                 decision_edge=entry["decision_edge"], fitted=tuple(entry["fitted"]), pins=dict(entry["pins"]),
                 held=dict(entry.get("held", {})), master=dict(entry.get("master", {})), liberty=dict(entry["liberty"]),
-                constrained=_constrained(entry, path))
+                constrained=_constrained(entry, path), mapping=dict(entry.get("mapping", {})))
 
 
 def _constrained(entry, path):

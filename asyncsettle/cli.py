@@ -7,7 +7,8 @@ import sys
 import threading
 from pathlib import Path
 
-from . import __version__, cells, characterise, checks, direct, kits, liberty, limits, netlists, nldm, runner, study, sweep
+from . import (__version__, cells, characterise, checks, direct, kits, liberty, limits, mapping, netlists, nldm, runner,
+               study, sweep)
 from .cells import ROOT
 
 OUT = ROOT / "build" / "lib"
@@ -15,6 +16,7 @@ REPORT = ROOT / "build" / "reports" / "metastability.csv"
 CONVERGENCE = "sky130_fd_sc_hd__dlxtp_1:rise"
 SWEEP_REPORT = ROOT / "build" / "reports" / "sweep.md"
 SWEEP_PLOTS = ROOT / "build" / "sweep"
+PATHS_REPORT = ROOT / "build" / "reports" / "timed_paths.csv"
 
 
 class UsageError(ValueError):
@@ -30,9 +32,9 @@ class Parser(argparse.ArgumentParser):
 
 # Bad inputs and missing tools end with status 2, failures of the method with status 1
 BAD_INPUT = (UsageError, cells.CellError, kits.KitError, netlists.NetlistError, runner.NgspiceMissing,
-             runner.SettingError)
+             runner.SettingError, mapping.ToolMissing)
 FAILURE = (direct.MethodError, nldm.TableError, liberty.LibertyError, limits.LimitsError, checks.CheckError,
-           runner.SimulationError, sweep.SweepError)
+           runner.SimulationError, sweep.SweepError, mapping.MappingError, mapping.TimingError)
 
 
 def _command(name):
@@ -104,6 +106,17 @@ def _sweep(arguments):
     return 1 if outcome.misses else 0
 
 
+def _paths(arguments):
+    # Check the tools before anything is written
+    mapping.check_tools()
+    runner.workers()
+    _fresh(arguments)
+    failures = mapping.main(arguments.libraries, arguments.report, _command("paths"))
+    for failure in failures:
+        print(f"asyncsettle: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
 def _cells(arguments):
     found = [cells.load(name) for name in cells.names()]
     width = max((len(cell.name) for cell in found), default=0)
@@ -165,6 +178,16 @@ def parser():
     rational.add_argument("--fresh", action="store_true",
                           help="ignore cached logs and rerun every simulation, overwriting the cache (default: off)")
     rational.set_defaults(handler=_sweep)
+
+    paths = commands.add_parser("paths", help="map a small design with each library, time it and play it back",
+                                description="Map a two-cell design with each written library in Yosys, time the path "
+                                            "to the second cell's data pin in OpenSTA, and play it back in ngspice.")
+    paths.add_argument("libraries", nargs="+", metavar="LIB", help="written Liberty file")
+    paths.add_argument("--report", type=Path, default=PATHS_REPORT, metavar="CSV",
+                       help="report, one row per library and edge (default: build/reports/timed_paths.csv)")
+    paths.add_argument("--fresh", action="store_true",
+                       help="ignore cached logs and rerun every simulation, overwriting the cache (default: off)")
+    paths.set_defaults(handler=_paths)
 
     listing = commands.add_parser("cells", help="list the described cells with their kit and corners",
                                   description="List the described cells, one a line, with kit and corners.")

@@ -298,7 +298,7 @@ def steering_sense(cell, pin, side):
     if not expression:
         raise TableError(f"{cell.name} has neither next_state nor data_in")
     levels = {name: level == "vdd" for name, level in bench_levels(cell, pin, side).items()}
-    stored = [_evaluate(expression, levels | {pin: value}, cell.name) for value in (False, True)]
+    stored = [evaluate(expression, levels | {pin: value}, cell.name) for value in (False, True)]
     if stored == [False, True]:
         return 1
     if stored == [True, False]:
@@ -313,7 +313,7 @@ def bench_levels(cell, pin, side):
     return levels
 
 
-def _evaluate(expression, levels, name):
+def evaluate(expression, levels, name):
     """Value of a Liberty function of the given pin levels."""
     tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[!*&+|()']|\S", expression)
     words = []
