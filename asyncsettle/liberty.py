@@ -475,6 +475,11 @@ def _interpret(library, path):
         "arcs": [],
     }
 
+    # Keep the thresholds and nominal conditions the file gives
+    result["settings"] = {name: _number(library.get_attribute(name), name, path)
+                          for name in THRESHOLDS + ("slew_derate_from_library",) + NOMINAL
+                          if library.get_attribute(name) is not None}
+
     # Read the storage group
     for kind in ("ff", "latch"):
         for group in cell.get_groups(kind):

@@ -178,6 +178,7 @@ class Mapped:
     inputs: list
     outputs: list
     ties: dict
+    load: float = 0.0
 
 
 def storage_group(model, where):
@@ -324,6 +325,11 @@ def map_library(cell, model, library_path, folder):
     where = shown(netlist_path)
     mapped = check_mapped(read_netlist(netlist_path.read_text(), where), cell, model, group, where)
     mapped.path = netlist_path
+
+    # The output port is loaded as if it drove a third cell
+    mapped.load = model["pins"][cell.data].get("capacitance")
+    if not mapped.load:
+        raise MappingError(f"{shown(library_path)} gives no capacitance of {cell.data}, the load of each cell's output")
     return mapped
 
 
@@ -453,28 +459,64 @@ def _row(line, header):
     return None
 
 
-def run_sta(cell, library_path, model, mapped, folder):
+# Operating points
+
+@dataclass(frozen=True)
+class Point:
+    """Clock slew and the load on the first cell's output, beyond the second cell's data pin."""
+    name: str
+    clock_slew: float
+    extra_load: float
+
+
+def points(cell, model, load):
+    """The measurement point of spec/limits.toml, and a point in the last interval of both table axes.
+
+    The second point sits halfway along the last slew and load intervals of the clock-to-Q table, where the grid is
+    sparsest. Its load is given to OpenSTA in pF, whatever unit the library names, so a wrong unit shows too.
+    """
+    clock_slew, _, _ = limits.point()
+    arcs = [arc for arc in model["arcs"] if arc["pin"] in cell.outputs and arc.get("related_pin") == cell.clock
+            and "cell_rise" in arc["tables"]]
+    if not arcs:
+        raise TimingError(f"{cell.name} has no clock-to-Q table from {cell.clock}")
+    table = arcs[0]["tables"]["cell_rise"]
+    slews, loads = table["index_1"], table["index_2"]
+    if len(slews) < 2 or len(loads) < 2:
+        raise TimingError(f"{cell.name}'s clock-to-Q table has fewer than two slews or loads")
+    total = (loads[-2] + loads[-1]) / 2
+    if total <= load:
+        raise TimingError(f"{cell.name}'s last load interval lies below the {cell.data} pin capacitance")
+    return [Point("measurement", clock_slew, 0.0), Point("last interval", (slews[-2] + slews[-1]) / 2, total - load)]
+
+
+# OpenSTA
+
+def run_sta(cell, library_path, mapped, folder, point):
     """Arrival at the second cell's data pin per output edge, in seconds from the launching clock edge."""
-    time_unit, cap_unit = model["time_unit"], model["cap_unit"]
-    clock_slew, data_slew, _ = limits.point()
-    load = model["pins"][cell.data]["capacitance"]
+    _, data_slew, _ = limits.point()
+    load = mapped.load
     launch, capture = f"{mapped.first.name}/{mapped.clock_pin}", f"{mapped.second.name}/{cell.data}"
+    first_net = mapped.netlist.net(mapped.first.pins[mapped.output_pin])
+
+    # sta/paths.tcl sets its command units to ns and pF, whatever the library's own units
     environment = dict(os.environ, PATHS_LIBERTY=str(Path(library_path).resolve()), PATHS_NETLIST=str(mapped.path),
                        PATHS_TOP=mapped.design, PATHS_CLOCKS=" ".join(mapped.clocks),
                        PATHS_INPUTS=" ".join(mapped.inputs), PATHS_OUTPUTS=" ".join(mapped.outputs),
-                       PATHS_PERIOD=f"{STA_PERIOD / time_unit:.6g}", PATHS_CLOCK_SLEW=f"{clock_slew / time_unit:.6g}",
-                       PATHS_DATA_SLEW=f"{data_slew / time_unit:.6g}", PATHS_LOAD=f"{load / cap_unit:.6g}",
+                       PATHS_PERIOD=f"{STA_PERIOD / 1e-9:.6g}", PATHS_CLOCK_SLEW=f"{point.clock_slew / 1e-9:.6g}",
+                       PATHS_DATA_SLEW=f"{data_slew / 1e-9:.6g}", PATHS_LOAD=f"{load / 1e-12:.6g}",
+                       PATHS_FIRST_NET=first_net, PATHS_EXTRA_LOAD=f"{point.extra_load / 1e-12:.6g}",
                        PATHS_LAUNCH=launch, PATHS_CAPTURE=capture)
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], cwd=folder, env=environment,
                           capture_output=True, text=True)
-    (folder / "sta.log").write_text(done.stdout + done.stderr)
+    (folder / f"sta-{point.name.replace(' ', '-')}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise TimingError(f"OpenSTA failed on {cell.name} with exit code {done.returncode}: "
                           f"{(done.stdout + done.stderr).strip()[-300:]}")
     if done.stderr.strip():
         raise TimingError(f"OpenSTA wrote to stderr on {cell.name}: {done.stderr.strip()[:300]}")
     found = parse_report(done.stdout, launch, capture)
-    return {edge: {**path, "arrival": path["arrival"] * time_unit} for edge, path in found.items()}
+    return {edge: {**path, "arrival": path["arrival"] * 1e-9} for edge, path in found.items()}
 
 
 # Playback in ngspice
@@ -489,20 +531,53 @@ def _node(net):
     return f"n_{net}"
 
 
-def playback_times(load):
-    """First active edge, back edge, data edge, measured edge and stop, all at the 50 % points."""
-    back = FIRST_EDGE + HALF_PERIOD
-    data = FIRST_EDGE + 1.5 * HALF_PERIOD
-    edge = FIRST_EDGE + 2 * HALF_PERIOD
-    return FIRST_EDGE, back, data, edge, edge + nldm.table_window(load)
+@dataclass(frozen=True)
+class Stimulus:
+    """Ramps, thresholds and the 50 % times of the playback's edges, in seconds and volts."""
+    clock_ramp: float
+    data_ramp: float
+    clock_level: float
+    output_levels: dict
+    first: float
+    back: float
+    data: float
+    edge: float
+    stop: float
 
 
-def playback_deck(cell, corner, mapped, load, launch_edge, netlist=None):
+def stimulus(cell, corner, settings, point, load, launch_edge):
+    """The playback's ramps and levels from the library's own thresholds, and its edge times.
+
+    A library whose nominal supply or temperature differs from its corner's cannot be played back at that corner.
+    """
+    needed = [name for name in liberty.THRESHOLDS + ("nom_voltage", "nom_temperature") if name not in settings]
+    if needed:
+        raise TimingError(f"the library of {cell.name} lacks {', '.join(needed)}")
+    if abs(settings["nom_voltage"] - corner.vdd) > 1e-9 or abs(settings["nom_temperature"] - corner.temp) > 1e-9:
+        raise TimingError(f"the library of {cell.name} gives {settings['nom_voltage']:g} V and "
+                          f"{settings['nom_temperature']:g} C, where its corner {corner.name} is {corner.vdd:g} V and "
+                          f"{corner.temp:g} C")
+    spans = {edge: (settings[f"slew_upper_threshold_pct_{edge}"] - settings[f"slew_lower_threshold_pct_{edge}"]) / 100
+             for edge in EDGES}
+    if abs(spans["rise"] - spans["fall"]) > 1e-9 or not 0 < spans["rise"] <= 1:
+        raise TimingError(f"the library of {cell.name} measures slews over {spans['rise']:g} and {spans['fall']:g} "
+                          f"of the supply, where a straight ramp needs one span between 0 and 1")
+    _, data_slew, _ = limits.point()
+    clock_ramp, data_ramp = point.clock_slew / spans["rise"], data_slew / spans["rise"]
+
+    # Leave a settled output before the back edge and the data edge
+    half = max(HALF_PERIOD, clock_ramp + nldm.table_window(load + point.extra_load))
+    first = FIRST_EDGE + clock_ramp / 2
+    return Stimulus(clock_ramp=clock_ramp, data_ramp=data_ramp,
+                    clock_level=corner.vdd * settings[f"input_threshold_pct_{launch_edge}"] / 100,
+                    output_levels={edge: corner.vdd * settings[f"output_threshold_pct_{edge}"] / 100 for edge in EDGES},
+                    first=first, back=first + half, data=first + 1.5 * half, edge=first + 2 * half,
+                    stop=first + 2 * half + clock_ramp / 2 + nldm.table_window(load + point.extra_load))
+
+
+def playback_deck(cell, corner, mapped, timing, launch_edge, point, netlist=None):
     """The mapped netlist as an ngspice deck on the extracted cell, with one transient per output edge."""
     text, ports = netlist or netlists.prepare(cell)
-    clock_slew, data_slew, _ = limits.point()
-    clock_ramp, data_ramp = decks.ramp(clock_slew), decks.ramp(data_slew)
-    first, back, data, edge, stop = playback_times(load)
 
     # Instances in the subcircuit's port order
     instances = []
@@ -523,32 +598,34 @@ def playback_deck(cell, corner, mapped, load, launch_edge, netlist=None):
         instances.append(f"x{instance.name} {' '.join(nodes)} {cell.name}")
 
     # Sources: the clock's active edge is the launching edge of OpenSTA's path
+    ramp = timing.clock_ramp
     low, high = ("0", "{vdd}") if launch_edge == "rise" else ("{vdd}", "0")
-    points = [(0, low), (first - clock_ramp / 2, low), (first + clock_ramp / 2, high), (back - clock_ramp / 2, high),
-              (back + clock_ramp / 2, low), (edge - clock_ramp / 2, low), (edge + clock_ramp / 2, high)]
-    pwl = " ".join(f"{number(time)} {level}" for time, level in points)
+    corners = [(0, low), (timing.first - ramp / 2, low), (timing.first + ramp / 2, high), (timing.back - ramp / 2, high),
+               (timing.back + ramp / 2, low), (timing.edge - ramp / 2, low), (timing.edge + ramp / 2, high)]
+    pwl = " ".join(f"{number(time)} {level}" for time, level in corners)
     clocks = [f"vclk_{port} {_node(port)} 0 pwl({pwl})" for port in mapped.clocks]
-    inputs = [f"vin_{port} {_node(port)} 0 pwl(0 {{v0}} {number(data - data_ramp / 2)} {{v0}} "
-              f"{number(data + data_ramp / 2)} {{v1}})" for port in mapped.inputs]
+    inputs = [f"vin_{port} {_node(port)} 0 pwl(0 {{v0}} {number(timing.data - timing.data_ramp / 2)} {{v0}} "
+              f"{number(timing.data + timing.data_ramp / 2)} {{v1}})" for port in mapped.inputs]
     supplies = sorted({level for level in cell.kit.power_pins.values() if level != "0"})
-    loads = [f"cload_{port} {_node(mapped.netlist.net(port))} 0 {number(load)}" for port in mapped.outputs]
+    path = _node(mapped.netlist.net(mapped.first.pins[mapped.output_pin]))
+    loads = [f"cload_{port} {_node(mapped.netlist.net(port))} 0 {number(mapped.load)}" for port in mapped.outputs]
+    if point.extra_load:
+        loads.append(f"cextra {path} 0 {number(point.extra_load)}")
 
     # One transient per edge of the first cell's output
-    path = _node(mapped.netlist.net(mapped.first.pins[mapped.output_pin]))
     clock = _node(mapped.clocks[0])
-    middle = number(corner.vdd / 2)
     control = []
     for output_edge in EDGES:
         levels = {"v0": number(0.0 if output_edge == "rise" else corner.vdd),
                   "v1": number(corner.vdd if output_edge == "rise" else 0.0)}
         control += [f"alterparam {name} = {value}" for name, value in levels.items()]
-        control += ["reset", decks.tran_line(decks.DIRECT, stop),
-                    f"meas tran tclock when v({clock})={middle} {launch_edge}=2",
-                    f"meas tran tpath when v({path})={middle} cross=last",
-                    f"meas tran before find v({path}) at={number(edge - clock_ramp / 2)}",
-                    f"meas tran after find v({path}) at={number(stop - 1e-13)}",
+        control += ["reset", decks.tran_line(decks.DIRECT, timing.stop),
+                    f"meas tran tclock when v({clock})={number(timing.clock_level)} {launch_edge}=2",
+                    f"meas tran tpath when v({path})={number(timing.output_levels[output_edge])} cross=last",
+                    f"meas tran before find v({path}) at={number(timing.edge - ramp / 2)}",
+                    f"meas tran after find v({path}) at={number(timing.stop - 1e-13)}",
                     f'echo "@record {output_edge}"', "print tclock tpath before after", 'echo "@end"', "destroy all"]
-    title = f"timed path of {mapped.design} on {cell.name}, {corner.name}"
+    title = f"timed path of {mapped.design} on {cell.name}, {corner.name}, {point.name} point"
     return decks.template("path.sp").substitute(
         title=title, header="\n".join(cell.kit.header(corner)), reltol=number(decks.DIRECT.reltol),
         netlist=text.strip(), supplies="\n".join(f"v{name} {name} 0 {{{name}}}" for name in supplies),
@@ -556,14 +633,12 @@ def playback_deck(cell, corner, mapped, load, launch_edge, netlist=None):
         control="\n".join(control))
 
 
-def simulated_arrivals(log, corner, load, what):
+def simulated_arrivals(log, corner, timing, what):
     """Arrival at the second cell's data pin per output edge, from the playback's records."""
     found = runner.records(log)
     if [record["label"] for record in found] != list(EDGES):
         raise TimingError(f"{what}: the playback log holds records {[record['label'] for record in found]}, "
                           f"not one per edge")
-    *_, edge, _ = playback_times(load)
-    clock_ramp = decks.ramp(limits.point()[0])
     arrivals = {}
     for record in found:
         output_edge = record["label"]
@@ -575,15 +650,16 @@ def simulated_arrivals(log, corner, load, what):
             raise TimingError(f"{what}, {output_edge}: the first cell's output was not at its old level before the edge")
         if (record["after"] > 0.9 * corner.vdd) != rises or (record["after"] < 0.1 * corner.vdd) == rises:
             raise TimingError(f"{what}, {output_edge}: the first cell's output did not settle at its new level")
-        if abs(record["tclock"] - edge) > clock_ramp / 2 or record["tpath"] <= record["tclock"] - clock_ramp / 2:
+        if abs(record["tclock"] - timing.edge) > timing.clock_ramp / 2 or \
+                record["tpath"] <= record["tclock"] - timing.clock_ramp / 2:
             raise TimingError(f"{what}, {output_edge}: the output crossed before the measured clock edge")
         arrivals[output_edge] = record["tpath"] - record["tclock"]
     return arrivals
 
 
-def playback(cell, corner, deck, load, name):
+def playback(cell, corner, deck, timing, name):
     """One playback job: run the deck and read its arrivals."""
-    return simulated_arrivals(runner.run(cell.kit, deck, name), corner, load, name)
+    return simulated_arrivals(runner.run(cell.kit, deck, name), corner, timing, name)
 
 
 # Comparison and report
@@ -614,8 +690,19 @@ def pending_for(cell, keys):
     return [key for key in keys if fnmatch.fnmatchcase(f"asyncsettle:yosys:{cell}", key)]
 
 
-REPORT_COLUMNS = ("library", "cell", "corner", "design", "cells", "edge", "sta_arrival_ps", "simulated_arrival_ps",
-                  "error_ps", "error_pct", "verdict", "reason")
+REPORT_COLUMNS = ("library", "cell", "corner", "design", "cells", "point", "clock_slew_ps", "first_load_ff", "edge",
+                  "sta_arrival_ps", "simulated_arrival_ps", "error_ps", "error_pct", "verdict", "reason")
+
+
+@dataclass
+class Timed:
+    """One operating point of a library: OpenSTA's arrivals, the playback deck and the simulated arrivals."""
+    point: Point
+    sta: dict
+    timing: Stimulus
+    deck: str
+    simulated: dict = None
+    problem: str = ""
 
 
 @dataclass
@@ -626,10 +713,7 @@ class Library:
     corner: object = None
     model: dict = None
     mapped: Mapped = None
-    sta: dict = None
-    deck: str = ""
-    load: float = 0.0
-    simulated: dict = None
+    timed: list = field(default_factory=list)
     verdict: str = ""
     reason: str = ""
 
@@ -639,16 +723,26 @@ class Library:
                 "cells": f"{self.cell.name} x2" if self.mapped else ""}
         if self.verdict:
             return [{**base, "edge": edge, "verdict": self.verdict, "reason": self.reason} for edge in EDGES]
-        compared = compare({edge: self.sta[edge]["arrival"] for edge in EDGES}, self.simulated, limit_pct)
-        return [{**base, "edge": edge, "sta_arrival_ps": self.sta[edge]["arrival"] * 1e12,
-                 "simulated_arrival_ps": self.simulated[edge] * 1e12, "error_ps": compared[edge]["error"] * 1e12,
-                 "error_pct": compared[edge]["error_pct"], "verdict": compared[edge]["verdict"],
-                 "reason": "" if compared[edge]["verdict"] == "pass" else
-                 f"{compared[edge]['error_pct']:+.2f} % is beyond the timed-path limit of {limit_pct:g} %"} for edge in EDGES]
+        found = []
+        for timed in self.timed:
+            entry = {**base, "point": timed.point.name, "clock_slew_ps": timed.point.clock_slew * 1e12,
+                     "first_load_ff": (self.mapped.load + timed.point.extra_load) * 1e15}
+            if timed.problem:
+                found += [{**entry, "edge": edge, "verdict": "failed", "reason": timed.problem} for edge in EDGES]
+                continue
+            compared = compare({edge: timed.sta[edge]["arrival"] for edge in EDGES}, timed.simulated, limit_pct)
+            for edge in EDGES:
+                verdict, error_pct = compared[edge]["verdict"], compared[edge]["error_pct"]
+                found.append({**entry, "edge": edge, "sta_arrival_ps": timed.sta[edge]["arrival"] * 1e12,
+                              "simulated_arrival_ps": timed.simulated[edge] * 1e12,
+                              "error_ps": compared[edge]["error"] * 1e12, "error_pct": error_pct, "verdict": verdict,
+                              "reason": "" if verdict == "pass" else
+                              f"{error_pct:+.2f} % is beyond the timed-path limit of {limit_pct:g} %"})
+        return found
 
 
 def prepare_library(path, keys):
-    """Read, map and time one library; a failure is kept on it as its verdict."""
+    """Read, map and time one library, and build its playback decks; a failure is kept on it as its verdict."""
     library = Library(Path(path))
     runner.progress(f"paths: {path}")
     try:
@@ -668,16 +762,19 @@ def prepare_library(path, keys):
             library.verdict = "failed"
             library.reason = f"{library.cell.name} maps, so its row {held[0]} must leave signoff/pending"
             return library
-        runner.progress(f"paths: {library.cell.name} mapped onto {library.mapped.design}, timing it")
-        library.sta = run_sta(library.cell, path, library.model, library.mapped, folder)
-        launch = {library.sta[edge]["launch_edge"] for edge in EDGES}
-        if launch != {nldm.clock_arc_edge(library.cell)}:
-            raise TimingError(f"OpenSTA launched the paths from the clock's {' and '.join(sorted(launch))} edge, where "
-                              f"{library.cell.name}'s clock-to-Q arc starts at its {nldm.clock_arc_edge(library.cell)} edge")
-        library.load = library.model["pins"].get(library.cell.data, {}).get("capacitance")
-        if not library.load:
-            raise TimingError(f"{path} gives no capacitance of {library.cell.data}, the load of the first cell")
-        library.deck = playback_deck(library.cell, library.corner, library.mapped, library.load, launch.pop())
+
+        # Each point is timed, then turned into a deck
+        cell, edge = library.cell, nldm.clock_arc_edge(library.cell)
+        for point in points(cell, library.model, library.mapped.load):
+            runner.progress(f"paths: {cell.name} mapped onto {library.mapped.design}, timing the {point.name} point")
+            sta = run_sta(cell, path, library.mapped, folder, point)
+            launch = {sta[output_edge]["launch_edge"] for output_edge in EDGES}
+            if launch != {edge}:
+                raise TimingError(f"OpenSTA launched the paths from the clock's {' and '.join(sorted(launch))} edge, "
+                                  f"where {cell.name}'s clock-to-Q arc starts at its {edge} edge")
+            timing = stimulus(cell, library.corner, library.model["settings"], point, library.mapped.load, edge)
+            deck = playback_deck(cell, library.corner, library.mapped, timing, edge, point)
+            library.timed.append(Timed(point, sta, timing, deck))
     except (liberty.LibertyError, cells.CellError, kits.KitError, netlists.NetlistError, MappingError,
             TimingError) as error:
         library.verdict, library.reason = "failed", str(error)
@@ -690,29 +787,30 @@ def main(paths, report, command):
     keys = pending_rows()
     libraries = [prepare_library(path, keys) for path in dict.fromkeys(str(path) for path in paths)]
 
-    # Playback, one job a library
-    ready = [library for library in libraries if not library.verdict]
-    jobs = [(library.cell, library.corner, library.deck, library.load, f"{library.cell.name}-path") for library in ready]
-    for library, outcome in zip(ready, runner.parallel(_playback_job, jobs, "timed-path playback")):
+    # Playback, one job a library and point
+    ready = [(library, timed) for library in libraries if not library.verdict for timed in library.timed]
+    jobs = [(library.cell, library.corner, timed.deck, timed.timing,
+             f"{library.cell.name}-path-{timed.point.name.replace(' ', '-')}") for library, timed in ready]
+    for (library, timed), outcome in zip(ready, runner.parallel(_playback_job, jobs, "timed-path playback")):
         if isinstance(outcome, str):
-            library.verdict, library.reason = "failed", outcome
+            timed.problem = outcome
         else:
-            library.simulated = outcome
+            timed.simulated = outcome
 
     rows = [row for library in libraries for row in library.rows(limit_pct)]
     write_report(report, rows, command)
     for row in rows:
         figures = (f"OpenSTA {row['sta_arrival_ps']:.2f} ps, ngspice {row['simulated_arrival_ps']:.2f} ps, "
                    f"{row['error_pct']:+.2f} %" if "error_pct" in row else row["reason"])
-        runner.progress(f"paths: {row['cell']} {row['edge']}: {row['verdict']}, {figures}")
-    return [f"{row['library']} {row['edge']}: {row['verdict']}, {row['reason']}" for row in rows
+        runner.progress(f"paths: {row['cell']} {row.get('point', '')} {row['edge']}: {row['verdict']}, {figures}")
+    return [f"{row['library']} {row.get('point', '')} {row['edge']}: {row['verdict']}, {row['reason']}" for row in rows
             if row["verdict"] not in ("pass", "open")]
 
 
-def _playback_job(cell, corner, deck, load, name):
+def _playback_job(cell, corner, deck, timing, name):
     # Return a failure as text, because the pool must go on with the other libraries
     try:
-        return playback(cell, corner, deck, load, name)
+        return playback(cell, corner, deck, timing, name)
     except (runner.SimulationError, TimingError) as error:
         return str(error)
 

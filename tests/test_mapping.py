@@ -225,25 +225,67 @@ def test_spoiled_report_fails(case):
         mapping.parse_report(text, "_0_/CLK", "_1_/D")
 
 
-@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1"])
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sg13g2_dfrbp_1"])
 def test_sta_arrival_is_the_table_value(name, tmp_path):
-    print(f"OpenSTA: {name}'s arrival equals the clock-to-Q table read by hand at the clock slew and the D pin load")
+    print(f"OpenSTA: {name}'s arrival at both points equals the clock-to-Q table read by hand")
     mapped, model = mapped_case(name, tmp_path)
     cell = cells.load(name)
-    found = mapping.run_sta(cell, ROOT / COMMITTED[name][0], model, mapped, mapped.path.parent)
-    clock_slew = limits.point()[0]
     arc = next(arc for arc in model["arcs"] if arc["pin"] == "Q" and arc.get("related_pin") == cell.clock)
     tables = {edge: arc["tables"][f"cell_{edge}"] for edge in mapping.EDGES}
+    apart = []
+    for point in mapping.points(cell, model, mapped.load):
+        found = mapping.run_sta(cell, ROOT / COMMITTED[name][0], mapped, mapped.path.parent, point)
 
-    # OpenSTA loads a rising output with the next pin's rise_capacitance and a falling one with its fall_capacitance
-    loads = {edge: model["pins"]["D"][f"{edge}_capacitance"] for edge in mapping.EDGES}
-    by_hand = {edge: interpolation.bilinear(table["index_1"], table["index_2"], table["values"], clock_slew, loads[edge])
-               for edge, table in tables.items()}
-    print(f"  OpenSTA {found['rise']['arrival'] * 1e12:.3f} / {found['fall']['arrival'] * 1e12:.3f} ps, "
-          f"by hand {by_hand['rise'] * 1e12:.3f} / {by_hand['fall'] * 1e12:.3f} ps")
-    for edge in mapping.EDGES:
-        assert found[edge]["arrival"] == pytest.approx(by_hand[edge], abs=0.02e-12)
-    assert abs(by_hand["rise"] - by_hand["fall"]) > 1e-12
+        # OpenSTA loads a rising output with the next pin's rise_capacitance and a falling one with its fall_capacitance
+        loads = {edge: model["pins"]["D"][f"{edge}_capacitance"] + point.extra_load for edge in mapping.EDGES}
+        by_hand = {edge: interpolation.bilinear(table["index_1"], table["index_2"], table["values"], point.clock_slew,
+                                                loads[edge]) for edge, table in tables.items()}
+        print(f"  {point.name}: OpenSTA {found['rise']['arrival'] * 1e12:.3f} / {found['fall']['arrival'] * 1e12:.3f} ps, "
+              f"by hand {by_hand['rise'] * 1e12:.3f} / {by_hand['fall'] * 1e12:.3f} ps")
+        for edge in mapping.EDGES:
+            assert found[edge]["arrival"] == pytest.approx(by_hand[edge], abs=0.02e-12)
+        apart.append(abs(by_hand["rise"] - by_hand["fall"]))
+
+    # A swapped edge would miss by more than the tolerance at one point at least
+    assert max(apart) > 1e-12
+
+
+def test_points_lie_in_the_last_intervals():
+    print("points: the second point lies halfway along the last slew and load intervals, beyond the D pin")
+    cell = cells.load("sky130_fd_sc_hd__dfxtp_1")
+    model = liberty.read(ROOT / COMMITTED[cell.name][0])
+    table = next(arc for arc in model["arcs"] if arc["pin"] == "Q")["tables"]["cell_rise"]
+    measurement, last = mapping.points(cell, model, 2e-15)
+    assert (measurement.clock_slew, measurement.extra_load) == (limits.point()[0], 0.0)
+    assert last.clock_slew == pytest.approx((0.650743e-9 + 1.5e-9) / 2)
+    assert last.extra_load == pytest.approx((table["index_2"][-2] + table["index_2"][-1]) / 2 - 2e-15)
+
+
+def test_points_fail_where_the_last_interval_is_below_the_pin():
+    print("points: a last load interval below the D pin capacitance fails")
+    cell = cells.load("sky130_fd_sc_hd__dfxtp_1")
+    model = liberty.read(ROOT / COMMITTED[cell.name][0])
+    table = next(arc for arc in model["arcs"] if arc["pin"] == "Q")["tables"]["cell_rise"]
+    middle = (table["index_2"][-2] + table["index_2"][-1]) / 2
+    mapping.points(cell, model, middle * 0.999)
+    with pytest.raises(mapping.TimingError, match="below"):
+        mapping.points(cell, model, middle * 1.001)
+
+
+def test_wrong_capacitance_unit_moves_the_loaded_arrival(tmp_path):
+    print("OpenSTA: a library that names fF where its numbers are pF times the last-interval point far off")
+    name = "sky130_fd_sc_hd__dfxtp_1"
+    mapped, model = mapped_case(name, tmp_path)
+    cell = cells.load(name)
+    wrong = tmp_path / "wrong_unit.lib"
+    text = (ROOT / COMMITTED[name][0]).read_text()
+    assert "capacitive_load_unit (1, pf);" in text
+    wrong.write_text(text.replace("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);"))
+    point = mapping.points(cell, model, mapped.load)[1]
+    right = mapping.run_sta(cell, ROOT / COMMITTED[name][0], mapped, mapped.path.parent, point)
+    moved = mapping.run_sta(cell, wrong, mapped, mapped.path.parent, point)
+    print(f"  rising {right['rise']['arrival'] * 1e12:.1f} ps, with the wrong unit {moved['rise']['arrival'] * 1e12:.1f} ps")
+    assert abs(moved["rise"]["arrival"] / right["rise"]["arrival"] - 1) > 0.1
 
 
 # Comparison
@@ -283,6 +325,52 @@ def test_comparison_without_a_figure_fails(case):
 
 # Playback deck
 
+MEASUREMENT = mapping.Point("measurement", limits.point()[0], 0.0)
+SETTINGS = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0, "output_threshold_pct_rise": 50.0,
+            "output_threshold_pct_fall": 50.0, "slew_lower_threshold_pct_rise": 20.0,
+            "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+            "slew_upper_threshold_pct_fall": 80.0}
+
+
+def timing_of(cell, point=MEASUREMENT, **changes):
+    corner = next(iter(cell.kit.corners.values()))
+    settings = SETTINGS | {"nom_voltage": corner.vdd, "nom_temperature": corner.temp} | changes
+    return mapping.stimulus(cell, corner, settings, point, 2e-15, "rise")
+
+
+def test_stimulus_takes_the_library_thresholds():
+    print("stimulus: thresholds of 40 % and 30 % to 70 % give a ramp of slew / 0.4 and levels at 0.72 V")
+    cell = cells.load("sky130_fd_sc_hd__dfxtp_1")
+    timing = timing_of(cell, input_threshold_pct_rise=40.0, output_threshold_pct_fall=40.0,
+                       slew_lower_threshold_pct_rise=30.0, slew_lower_threshold_pct_fall=30.0,
+                       slew_upper_threshold_pct_rise=70.0, slew_upper_threshold_pct_fall=70.0)
+    assert timing.clock_ramp == pytest.approx(50e-12 / 0.4) and timing.data_ramp == pytest.approx(50e-12 / 0.4)
+    assert timing.clock_level == pytest.approx(0.72) and timing.output_levels == pytest.approx(sides(0.9, 0.72))
+    assert timing.first < timing.back < timing.data < timing.edge < timing.stop
+
+
+def test_stimulus_gives_a_slow_ramp_room():
+    print("stimulus: a 1.9 ns clock slew keeps the back edge and the data edge clear of each other")
+    cell = cells.load("sg13g2_dfrbp_1")
+    timing = timing_of(cell, mapping.Point("slow", 1.885e-9, 240e-15))
+    assert timing.back - timing.first >= timing.clock_ramp + nldm.table_window(242e-15)
+    assert timing.data - timing.data_ramp / 2 > timing.back + timing.clock_ramp / 2
+    assert timing.data + timing.data_ramp / 2 < timing.edge - timing.clock_ramp / 2
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"nom_voltage": 1.7}, "where its corner"), ({"nom_temperature": 27.0}, "where its corner"),
+    ({"slew_upper_threshold_pct_fall": 70.0}, "one span"), ({"input_threshold_pct_rise": None}, "lacks")])
+def test_stimulus_refuses_a_library_unlike_its_corner(changes, message):
+    print(f"stimulus: a library with {changes} fails")
+    cell = cells.load("sky130_fd_sc_hd__dfxtp_1")
+    corner = cell.kit.corner("tt")
+    settings = SETTINGS | {"nom_voltage": corner.vdd, "nom_temperature": corner.temp} | changes
+    settings = {name: value for name, value in settings.items() if value is not None}
+    with pytest.raises(mapping.TimingError, match=message):
+        mapping.stimulus(cell, corner, settings, MEASUREMENT, 2e-15, "rise")
+
+
 def instance_lines(deck):
     return [line.split() for line in deck.splitlines() if line.startswith("x")]
 
@@ -294,9 +382,13 @@ def test_deck_holds_each_instance_once_in_subckt_order(name, tmp_path, extracted
     mapped, model = mapped_case(name, tmp_path, library=library)
     cell = cells.load(name)
     corner = next(iter(cell.kit.corners.values()))
-    deck = mapping.playback_deck(cell, corner, mapped, 2e-15, "rise")
+    point = mapping.points(cell, model, mapped.load)[1] if library is None else mapping.Point("case", 50e-12, 1e-15)
+    timing = mapping.stimulus(cell, corner, SETTINGS | {"nom_voltage": corner.vdd, "nom_temperature": corner.temp},
+                              point, mapped.load, "rise")
+    deck = mapping.playback_deck(cell, corner, mapped, timing, "rise", point)
     _, ports = netlists.read_subcircuit(extracted[name], name)
     lines = instance_lines(deck)
+    assert ("cextra n_first 0" in deck) == (point.extra_load > 0)
     assert sorted(line[0] for line in lines) == sorted(f"x{instance.name}" for instance in mapped.netlist.instances)
     for line in lines:
         instance = next(item for item in mapped.netlist.instances if f"x{item.name}" == line[0])
@@ -318,13 +410,14 @@ def test_deck_rejects_a_pin_the_subckt_lacks(tmp_path):
     cell = cells.load("sky130_fd_sc_hd__dfxtp_1")
     text, ports = netlists.prepare(cell)
     with pytest.raises(mapping.MappingError, match="does not list"):
-        mapping.playback_deck(cell, cell.kit.corner("tt"), mapped, 2e-15, "rise",
+        mapping.playback_deck(cell, cell.kit.corner("tt"), mapped, timing_of(cell), "rise", MEASUREMENT,
                               netlist=(text, [port for port in ports if port != "D"]))
 
 
 def record_log(**changes):
-    base = {"rise": {"tclock": 4.2e-9, "tpath": 4.5e-9, "before": 0.01, "after": 1.79},
-            "fall": {"tclock": 4.2e-9, "tpath": 4.5e-9, "before": 1.79, "after": 0.01}}
+    edge = timing_of(cells.load("sky130_fd_sc_hd__dfxtp_1")).edge
+    base = {"rise": {"tclock": edge, "tpath": edge + 300e-12, "before": 0.01, "after": 1.79},
+            "fall": {"tclock": edge, "tpath": edge + 300e-12, "before": 1.79, "after": 0.01}}
     for key, value in changes.items():
         edge, name = key.split("_", 1)
         if value is None:
@@ -340,17 +433,17 @@ def record_log(**changes):
 def test_playback_records_give_arrivals():
     print("playback: records of both edges give 300 ps each")
     corner = cells.load("sky130_fd_sc_hd__dfxtp_1").kit.corner("tt")
-    found = mapping.simulated_arrivals(record_log(), corner, 2e-15, "case")
+    found = mapping.simulated_arrivals(record_log(), corner, timing_of(cells.load("sky130_fd_sc_hd__dfxtp_1")), "case")
     assert found == pytest.approx(sides(300e-12, 300e-12))
 
 
-@pytest.mark.parametrize("change", [{"rise_after": 0.9}, {"fall_before": 0.5}, {"rise_tpath": 4.0e-9},
-                                    {"fall_tclock": None}, {"rise_tclock": 2.2e-9}])
+@pytest.mark.parametrize("change", [{"rise_after": 0.9}, {"fall_before": 0.5}, {"rise_tpath": 1e-9},
+                                    {"fall_tclock": None}, {"rise_tclock": 1e-9}])
 def test_playback_records_that_do_not_switch_fail(change):
     print(f"playback: a record with {change} fails")
     corner = cells.load("sky130_fd_sc_hd__dfxtp_1").kit.corner("tt")
     with pytest.raises(mapping.TimingError):
-        mapping.simulated_arrivals(record_log(**change), corner, 2e-15, "case")
+        mapping.simulated_arrivals(record_log(**change), corner, timing_of(cells.load("sky130_fd_sc_hd__dfxtp_1")), "case")
 
 
 @pytest.mark.parametrize("name", ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1"])
@@ -359,9 +452,10 @@ def test_playback_against_the_table_bench(name, tmp_path, extracted):
     mapped, model = mapped_case(name, tmp_path)
     cell = cells.load(name)
     corner = cell.kit.corner("tt")
-    load = model["pins"]["D"]["capacitance"]
-    deck = mapping.playback_deck(cell, corner, mapped, load, "rise")
-    found = mapping.playback(cell, corner, deck, load, f"{name}-path")
+    timing = mapping.stimulus(cell, corner, model["settings"], MEASUREMENT, mapped.load, "rise")
+    deck = mapping.playback_deck(cell, corner, mapped, timing, "rise", MEASUREMENT)
+    found = mapping.playback(cell, corner, deck, timing, f"{name}-path")
+    load = mapped.load
     bench = nldm.timing_point(cell, corner, limits.point()[0], load, tolerance=decks.DIRECT)
     print(f"  playback {found['rise'] * 1e12:.2f} / {found['fall'] * 1e12:.2f} ps, "
           f"table bench {bench['Q', 'rise'][0] * 1e12:.2f} / {bench['Q', 'fall'][0] * 1e12:.2f} ps")
