@@ -400,12 +400,12 @@ def publish_libraries(libraries, folder):
             print(f"git rm {target}", flush=True)
 
 
-def write_report(path, rows, command):
+def write_report(path, rows, command, columns=COLUMNS):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         handle.write(run_name(command) + "\n")
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer = csv.DictWriter(handle, fieldnames=columns)
         writer.writeheader()
         for found in rows:
             writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in found.items()})

@@ -1,6 +1,5 @@
 """Mapping and timed paths"""
 
-import csv
 import fnmatch
 import os
 import re
@@ -798,7 +797,7 @@ def main(paths, report, command):
             timed.simulated = outcome
 
     rows = [row for library in libraries for row in library.rows(limit_pct)]
-    write_report(report, rows, command)
+    checks.write_report(report, rows, command, REPORT_COLUMNS)
     for row in rows:
         figures = (f"OpenSTA {row['sta_arrival_ps']:.2f} ps, ngspice {row['simulated_arrival_ps']:.2f} ps, "
                    f"{row['error_pct']:+.2f} %" if "error_pct" in row else row["reason"])
@@ -813,14 +812,3 @@ def _playback_job(cell, corner, deck, timing, name):
         return playback(cell, corner, deck, timing, name)
     except (runner.SimulationError, TimingError) as error:
         return str(error)
-
-
-def write_report(path, rows, command):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        handle.write(checks.run_name(command) + "\n")
-        writer = csv.DictWriter(handle, fieldnames=REPORT_COLUMNS)
-        writer.writeheader()
-        for found in rows:
-            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in found.items()})
