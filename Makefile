@@ -9,7 +9,9 @@ CONVERGENCE := sky130_fd_sc_hd__dfxtp_1:rise,sky130_fd_sc_hd__dlxtp_1:rise,sg13g
 
 .PHONY: all characterise check paths test study clean
 
-all: characterise paths
+# Time the published libraries even when a cell missed its checks, and keep the check's status
+all: $(VENV)/installed $(NETLISTS)
+	$(MAKE) characterise; status=$$?; $(MAKE) paths && exit $$status
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)

@@ -366,3 +366,58 @@ The sweep method was built as the plan's section Sweep method describes, with th
      - Given as ranges, 3242 to 3244 runs for a flip-flop and 3244 to 3246 for a latch.
      - doc/user_guide.md, The sweep method
 
+
+Review of mapping and timed paths
+---------------------------------
+
+The plan's section Mapping and timed paths was built as written, and one planted fault was added for its gate, the OpenSTA clock transition given in picoseconds. One fresh review saw only the issue and the changed plan. It ran OpenSTA on a made-up two flip-flop library of its own and read nothing else. Its findings were then worked against the built code and the runs, and a second planted fault and a second timing point came of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 50
+     - With one load, the next D pin from the same library, and one clock slew, a library that names a wrong capacitance unit or slew derate keeps its arrival, because the load scales with the unit. The reviewer's OpenSTA run showed the arrival unchanged for pF relabelled fF and for a derate of 0.6.
+     - high
+     - Taken. Each library is also timed at a second point, halfway along the last slew and load intervals of its clock-to-Q table, with a capacitor on the first cell's output beyond the D pin. sta/paths.tcl fixes its command units to ns and pF, so the capacitor and slews reach OpenSTA in the same units whatever the library names. The committed dfxtp_1 library relabelled fF times the rising path at 811 ns in place of 1.28 ns.
+     - tests/test_mapping.py, wrong capacitance unit and the hand calculation at both points; reports/timed_paths.csv, last-interval rows
+   * - 51
+     - A library with cell_rise and cell_fall swapped passes where the two differ by less than 10 %, and the first run's errors stayed within 1.1 %.
+     - high
+     - Not taken as proposed. Failing a library whose wrong pairing also passes would fail sg13g2_dfrbp_1, whose rise and fall differ by 0.03 ps at the measurement point, and the 10 % limit is the specification's. Swapped tables are caught by the sign-off's fresh ngspice runs of each table. In the project's own code the arrival is compared with the table of its own edge within 0.02 ps at both points, and in the last interval the edges differ by 147 ps to 480 ps, so a swap in the parser or the deck misses there by over 10 %.
+     - tests/test_mapping.py, hand calculation and pairing by edge; the sign-off's arcs check
+   * - 52
+     - The only planted fault is in the harness, 1000 times off, so it shows that the gate runs but not that it resolves a fault near the limit.
+     - medium
+     - Taken. A second fault makes every cell_rise value of the committed dfxtp_1 library 12 % high. It misses by 13.1 % at the measurement point and 11.5 % in the last interval.
+     - the slow-rise [[fault]] of signoff/sky130hd.toml
+   * - 53
+     - The deck takes its thresholds, ramp span, supply and temperature from the characterisation, so a library that labels any of them wrongly still agrees.
+     - medium
+     - Taken. The playback reads its crossings at the library's input and output thresholds and makes each ramp from its slew thresholds. A library whose nom_voltage or nom_temperature differs from its corner, or whose rise and fall slew spans differ, fails.
+     - tests/test_mapping.py, stimulus from the library's thresholds and the four refusals
+   * - 54
+     - sg13g2_dlhq_1 and sg13g2_sdfbbp_1 are left out of lib/, so the techmap and the SG13G2 latch never run in CI, and a new library could be skipped.
+     - medium
+     - Partly taken. CI and `make paths` take every library in lib/ by its folder, not by name, so a new published library is timed. The two left-out cells are not rebuilt in CI, and their libraries stay out until they pass. The techmap runs in the tests on a tests/cases library with the cell's function, through mapping, the tie check and the playback deck.
+     - tests/test_mapping.py, scan flip-flop with and without the techmap; .ci/run
+   * - 55
+     - The plan named none of the tests the issue asks for and no CI time.
+     - medium
+     - The tests are in tests/test_mapping.py, and the user guide's CI time table gives the step's two-core time.
+     - tests/test_mapping.py; doc/user_guide.md, CI time
+   * - 56
+     - The report's free-text first line trips ordinary CSV readers.
+     - low
+     - Not taken. The line starts with '#', as in reports/metastability.csv, and names the run for the whole file.
+     - reports/timed_paths.csv
+   * - 57
+     - The second cell's Q is loaded in OpenSTA and left open in the deck.
+     - low
+     - Already not so. The deck loads the output port with the same D pin capacitance that OpenSTA gets.
+     - tests/test_mapping.py, playback deck

@@ -23,14 +23,16 @@ On a fresh machine of this kind (ngspice, OpenSTA, Yosys, Magic, Netgen, the kit
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python environment, extracts the netlists, characterises the six cells side by side on every core into build/lib, checks them, publishes those that pass into lib/ and writes reports/metastability.csv |
+| `make` | installs the Python environment, extracts the netlists, characterises the six cells side by side on every core into build/lib, checks them, publishes those that pass into lib/ and writes reports/metastability.csv, then maps, times and plays back a two-cell design with every library in lib/ and writes reports/timed_paths.csv |
 | `make test` | installs the Python environment, extracts the netlists and runs `build/venv/bin/python -m pytest -q tests` |
 
-On a clean clone of commit fe39a38, `scripts/benchmark.py` characterised the six cells from an empty cache in 4962 s (83 min) on four cores (`taskset -c 4-7`), that is 19630 CPU seconds, and the check step of the `make` that wrote the committed libraries took 1051 s, most of it in the tight reruns of the two SG13G2 edges. While sg13g2_dlhq_1 and sg13g2_sdfbbp_1 miss their checks, `make` publishes the four cells that pass and then exits with status 1, naming the two misses and the rows they keep in signoff/pending. Simulation logs are cached under build/cache, so a second `make` with unchanged decks takes its results from the cache and took 5 s. To force fresh simulations, remove build/cache, or give `--fresh` to `asyncsettle characterise` and `asyncsettle check`.
+On a clean clone of commit fe39a38, `scripts/benchmark.py` characterised the six cells from an empty cache in 4962 s (83 min) on four cores (`taskset -c 4-7`), that is 19630 CPU seconds, and the check step of the `make` that wrote the committed libraries took 1051 s, most of it in the tight reruns of the two SG13G2 edges. While sg13g2_dlhq_1 and sg13g2_sdfbbp_1 miss their checks, `make` publishes the four cells that pass, times them, and then exits with status 1, naming the two misses and the rows they keep in signoff/pending. Simulation logs are cached under build/cache, so a second `make` with unchanged decks takes its results from the cache and took 5 s. To force fresh simulations, remove build/cache, or give `--fresh` to `asyncsettle characterise` and `asyncsettle check`.
+
+`make paths` alone maps a two-flip-flop or two-latch design with each library in lib/ in Yosys, times the path to the second cell's data pin in OpenSTA, plays the mapped netlist back in ngspice on the extracted cells, and fails when OpenSTA's arrival is more than 10 % from ngspice's.
 
 `make study` runs the rational-frequency sweep, which fits tau and Tw a second way, from the settling-time histogram of a simulated rational-frequency sequence, and writes reports/sweep.md with the sweep's figures against the direct method's.
 
-CI runs `bash .ci/run`, which rebuilds the CI sample, runs a sample of the sweep, runs `make test` and runs the sign-off. The user guide in doc/user_guide.md gives the method, the outputs, the commands and the measured CI times.
+CI runs `bash .ci/run`, which rebuilds the CI sample, maps, times and plays back every committed library, runs a sample of the sweep, runs `make test` and runs the sign-off. The user guide in doc/user_guide.md gives the method, the outputs, the commands and the measured CI times.
 
 ## Sign-off
 

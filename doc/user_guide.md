@@ -307,7 +307,7 @@ On the latches the histogram agrees with the direct method from either start, an
 
 | Command | Result |
 |---|---|
-| `make` | extracts the netlists, characterises the six cells side by side into build/lib, checks them, copies those that pass into lib/ and writes reports/metastability.csv |
+| `make` | extracts the netlists, characterises the six cells side by side into build/lib, checks them, copies those that pass into lib/ and writes reports/metastability.csv, then runs `make paths` |
 | `build/venv/bin/python scripts/benchmark.py [CELL ...]` | characterises the cells afresh into build/benchmark/lib and writes build/benchmark/benchmark.md, the transients and CPU seconds of each step |
 | `make test` | builds the Python environment, extracts the netlists where they are missing, and runs the tests |
 | `asyncsettle cells` | lists the described cells with their kit and corners |
@@ -315,6 +315,8 @@ On the latches the histogram agrees with the direct method from either start, an
 | `asyncsettle characterise CELL ... --attributes-only` | runs the direct method again for every named cell and takes its tables and capacitances from its library in lib/ |
 | `asyncsettle check LIB ...` | plays the written models back in ngspice and writes build/reports/metastability.csv (`--report CSV` for another file, `--convergence CELL:EDGE,...` for the tight reruns) |
 | `asyncsettle check LIB ... --publish lib` | also copies each library that passed into lib/KIT |
+| `make paths` | maps, times and plays back a two-cell design with every library in lib/ at both points and writes reports/timed_paths.csv |
+| `asyncsettle paths LIB ...` | maps, times and plays back a two-cell design with each library and writes build/reports/timed_paths.csv (`--report CSV`) |
 | `make study` | runs the sweep's source checks and full histograms of the six cells and writes reports/sweep.md |
 | `asyncsettle sweep CELL[:EDGE] ...` | runs the source checks and the histograms of the named cells and data edges, writes build/reports/sweep.md (`--report MD`) and one plot per edge under build/sweep (`--plots DIR`) |
 | `asyncsettle sweep CELL ... --spacing F` | sets the lattice spacing Tc / Q to below F Tw instead of Tw / 100 |
@@ -323,13 +325,13 @@ On the latches the histogram agrees with the direct method from either start, an
 
 The commands run as `build/venv/bin/python -m asyncsettle` or, with build/venv/bin on PATH, as `asyncsettle`. Each option's help gives its default. Every command runs one worker a core (ASYNCSETTLE_WORKERS sets the count) and one ngspice process a deck, and prints its progress on lines led by the seconds since it started. `characterise` runs its cells side by side, one thread each, on one pool of workers, so that the jobs of every cell keep every core busy. A cell whose method fails is reported and written nowhere, the others go on, and the command exits 1.
 
-Simulation logs are cached under build/cache, so a second `make` with unchanged decks takes its results from the cache and took 5 s on a clone of fe39a38. While two cells miss their checks, `make` ends with status 1 after publishing the four that pass. To force fresh simulations, give `--fresh` to `characterise` or `check`, which reruns every simulation and overwrites its cache entry, or remove build/cache.
+Simulation logs are cached under build/cache, so a second `make` with unchanged decks takes its results from the cache and took 5 s on a clone of fe39a38. While two cells miss their checks, `make` ends with status 1 after publishing and timing the four that pass. To force fresh simulations, give `--fresh` to `characterise` or `check`, which reruns every simulation and overwrites its cache entry, or remove build/cache.
 
 | Exit status | Meaning |
 |---|---|
 | 0 | done, and every checked library passed |
-| 1 | a method failure (no switch with data 1 ns ahead, a table whose cell centres still miss), a failed ngspice run, or a check that missed, in any of the cells given, and for `sweep` any position, jitter, s0 or far-cycle miss |
-| 2 | a bad input (an unknown cell, corner or kit, a PDK_ROOT without the kit, a missing library for `--attributes-only`) or a missing tool (ngspice, or `signoff` where a netlist must be extracted) |
+| 1 | a method failure (no switch with data 1 ns ahead, a table whose cell centres still miss), a failed ngspice run, or a check that missed, in any of the cells given, for `sweep` any position, jitter, s0 or far-cycle miss, and for `paths` any library that fails to map or time, or misses the timed-path limit |
+| 2 | a bad input (an unknown cell, corner or kit, a PDK_ROOT without the kit, a missing library for `--attributes-only`) or a missing tool (ngspice, Yosys or OpenSTA for `paths`, or `signoff` where a netlist must be extracted) |
 
 Every error is one line on standard error, and a bad input writes nothing. `check` still writes a report row for every library it was given, with the reason, when a tool is missing. Stopping a command with Ctrl-C or SIGTERM ends its workers and their ngspice runs.
 
@@ -349,6 +351,57 @@ Every playback run is read at the band, as the characterisation is, and a run st
 
 These bounds are those of spec/limits.toml. The rerun also reports Tw, which has no bound. `asyncsettle check` reruns sky130_fd_sc_hd__dlxtp_1, data rising, by default, and `make` reruns four edges: dfxtp_1 rising, dlxtp_1 rising, sg13g2_dfrbp_1 falling and sg13g2_dlhq_1 falling. The check plays back every edge on its own worker.
 
+## Mapping and timed paths
+
+Each written library is used the way a designer uses it. Yosys maps a two-cell design with it, OpenSTA times the path from the first cell's clock to the second cell's data pin, and ngspice plays the same mapped netlist back on the extracted cells. `asyncsettle paths LIB ...` does all three for every library it is given.
+
+| Design | Libraries | Mapping |
+|---|---|---|
+| synth/sync2.v, two flip-flops on one clock, D from a port | flip-flops | Yosys's dfflibmap, which ties clear and preset inactive |
+| synth/latch2.v, two latches, each gate its own port | latches | dfflibmap. The gates are separate ports because a one-cell library has no inverter. |
+| synth/sync2.v | sg13g2_sdfbbp_1 | synth/sg13g2_sdfbbp_1_map.v, named in cells/sg13g2_sdfbbp_1.toml |
+
+dfflibmap of Yosys 0.69 stops on the scan flip-flop's next_state with "D flip-flops are not supported". The techmap file is what a designer would write for such a cell. It puts Yosys's D flip-flop onto sg13g2_sdfbbp_1 with SCE and SCD low and SET_B and RESET_B high.
+
+synth/map.tcl runs the mapping, and asyncsettle/mapping.py reads the netlist back and checks it.
+
+| Check of the mapped netlist | Fails when |
+|---|---|
+| cells | there are not exactly two of the library's cell, or a Yosys internal cell is left |
+| path | the first cell's D is not on the data port, or its Q reaches anything but the second cell's D |
+| clocks | the flip-flops are not on one clock port, or the latches share a gate port |
+| ties | an input other than clock and D is not tied, or the ties leave the stored value other than D or a clear or preset active |
+
+Each library is timed at two points.
+
+| Point | Clock slew | Load on the first cell's output |
+|---|---|---|
+| measurement | the metastability point of spec/limits.toml, 50 ps between 20 % and 80 % | the second cell's D pin |
+| last interval | halfway along the last slew interval of the clock-to-Q table | the D pin and a capacitor, together halfway along the table's last load interval |
+
+The last-interval point lies where the table's grid is sparsest, off the grid in both axes. Its capacitor is given to OpenSTA and ngspice alike, so a library that names a wrong capacitance unit is timed far off there.
+
+sta/paths.tcl reads the Liberty and the mapped netlist, fixes its command units to ns and pF whatever units the library names, and creates a 10 ns clock on the clock or gate ports. It sets the clock transition of the point and a 50 ps data transition, loads the output port with the cell's D pin capacitance and adds the point's capacitor to the first cell's output net. It reports the rising and the falling arrival at the second cell's D. The parser knows every line of that report by its columns. A warning, anything on standard error, an unknown or misplaced line, a missing path or a report cut short fails the library. So does a path launched by another clock edge than the library's clock-to-Q arc.
+
+The playback deck comes from asyncsettle/templates/path.sp. Each instance is the extracted subcircuit of build/extracted/CELL.spice with its nodes in the order of the .subckt line. The supplies and wells are those of the characterisation decks, ties sit on the supply or ground, and unused outputs are left open. The ramps and the levels at which the deck reads its crossings come from the library's own header: a slew S is a straight ramp of S over the span between its slew thresholds, and the clock and output are read at its input and output thresholds. A library whose nominal voltage or temperature differs from its corner's fails. The clock ports share one clock source. A first active edge stores the old level, then the data port moves while the clock is inactive, and the next active edge launches the measured edge. Each output edge is one transient at the direct method's tolerances. A run whose output was not at its old level before the edge, or not at its new level at the end, fails.
+
+OpenSTA's arrival must lie within 10 % of the simulated one for each point and edge. This is an accuracy gate. It fails `asyncsettle paths` and CI when missed and never stands in signoff/pending. A library that Yosys cannot map fails with Yosys's own message. It is reported as open only while signoff/pending holds the row asyncsettle:yosys:CELL, and a library that maps while such a row stands fails, so that the row is dropped.
+
+These figures come from `make paths` at commit da46812 on 2026-12-20, which wrote reports/timed_paths.csv. Each cell is a pair of OpenSTA's arrival and ngspice's, in ps.
+
+| Library | Design | Measurement, rise | Measurement, fall | Last interval, rise | Last interval, fall |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | sync2 | 297.93, 295.00 | 309.44, 307.89 | 1284.37, 1290.48 | 838.46, 845.27 |
+| sky130_fd_sc_hd__dfrtp_4 | sync2 | 392.74, 391.40 | 487.57, 486.37 | 1265.71, 1273.11 | 1047.74, 1059.46 |
+| sky130_fd_sc_hd__dlxtp_1 | latch2 | 311.09, 307.70 | 282.71, 279.96 | 1246.86, 1252.04 | 767.15, 771.80 |
+| sg13g2_dfrbp_1 | sync2 | 174.71, 175.42 | 174.74, 174.60 | 1107.41, 1119.72 | 959.94, 967.23 |
+
+Every error lies between -1.11 % and +1.10 %. At the measurement point OpenSTA is the later of the two on the sky130 cells, and in the last interval ngspice is the later on every cell.
+
+OpenSTA's arrival is the library's clock-to-Q table read at the point's slew and the D pin's rise or fall capacitance plus the capacitor, which tests/test_mapping.py checks by hand within 0.02 ps at both points. The playback loads the first cell with a real D pin, where the tables were measured into a capacitor of that size. The same test runs the table bench of dfxtp_1 and dlxtp_1 into such a capacitor at the playback's tolerances, and on every edge it is 1.8 ps to 3.4 ps slower than the playback.
+
+The two cells left out of lib/ are not timed here. Their tests map a copy of sg13g2_sdfbbp_1's function from tests/cases through the techmap and check the ties and the playback deck.
+
 ## Sign-off
 
 `signoff run signoff/sky130hd.toml` and `signoff run signoff/sg13g2.toml` judge the committed libraries: OpenSTA and Yosys read them, the functions match the transistors, each table agrees with fresh ngspice runs, and the median against the kit's own tables is within 10 %. The [[rebuilt]] entries compare each committed library with the one CI rebuilds into build/lib. Only SIGNOFF PASS is signed off. What is not built yet stands in signoff/pending.
@@ -358,6 +411,8 @@ These bounds are those of spec/limits.toml. The rerun also reports Tw, which has
 | log10_fit.patch, the fit takes log10 of dt | rebuilt, on tau and Tw of sky130_fd_sc_hd__dfxtp_1 |
 | long_master_latch.patch, X10 of the dfxtp_1 master latch at twice its length in the netlist preparation | rebuilt, on s0, tau and Tw of sky130_fd_sc_hd__dfxtp_1 |
 | rational_drift.patch, the sweep's data source runs at Tc (Q + P + 0.001) / Q | the sweep's position check, through `asyncsettle sweep sky130_fd_sc_hd__dfxtp_1 --sources-only`, which then exits 1 |
+| sta_slew_unit.patch, the clock transition reaches OpenSTA in picoseconds where its commands take nanoseconds | the timed-path comparison, through `asyncsettle paths` on sky130_fd_sc_hd__dfxtp_1, which then exits 1 |
+| slow_rise_table.patch, every cell_rise value of the committed dfxtp_1 library 12 % high | the same comparison, missed by 13.1 % at the measurement point and 11.5 % in the last interval |
 
 ## Notes
 
