@@ -400,7 +400,12 @@ Every error lies between -1.11 % and +1.10 %. At the measurement point OpenSTA i
 
 OpenSTA's arrival is the library's clock-to-Q table read at the point's slew and the D pin's rise or fall capacitance plus the capacitor, which tests/test_mapping.py checks by hand within 0.02 ps at both points. The playback loads the first cell with a real D pin, where the tables were measured into a capacitor of that size. The same test runs the table bench of dfxtp_1 and dlxtp_1 into such a capacitor at the playback's tolerances, and on every edge it is 1.8 ps to 3.4 ps slower than the playback.
 
-The two cells left out of lib/ are not timed here. Their tests map a copy of sg13g2_sdfbbp_1's function from tests/cases through the techmap and check the ties and the playback deck.
+The two cells left out of lib/ are not timed in CI or by `make paths`. The tests map a copy of sg13g2_sdfbbp_1's function from tests/cases through the techmap and check the ties and the playback deck. Their written libraries, from `asyncsettle characterise` at commit e8d8277, were also timed once with `asyncsettle paths build/lib/sg13g2/sg13g2_dlhq_1__typ.lib build/lib/sg13g2/sg13g2_sdfbbp_1__typ.lib` at commit 46840c9 on 2026-12-20. Both mapped, sg13g2_sdfbbp_1 through the techmap, and both passed.
+
+| Library | Design | Measurement, rise | Measurement, fall | Last interval, rise | Last interval, fall |
+|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | latch2 | 177.29, 176.04 | 189.16, 188.32 | 1090.80, 1094.84 | 948.98, 952.59 |
+| sg13g2_sdfbbp_1 | sync2 | 300.79, 301.48 | 257.39, 257.34 | 1235.38, 1245.82 | 1079.23, 1086.71 |
 
 ## Sign-off
 
