@@ -547,7 +547,8 @@ class Stimulus:
 def stimulus(cell, corner, settings, point, load, launch_edge):
     """The playback's ramps and levels from the library's own thresholds, and its edge times.
 
-    A library whose nominal supply or temperature differs from its corner's cannot be played back at that corner.
+    A library whose nominal supply or temperature differs from its corner's cannot be played back at that corner, and
+    one that derates its slews cannot be played back with straight ramps of its slews.
     """
     needed = [name for name in liberty.THRESHOLDS + ("nom_voltage", "nom_temperature") if name not in settings]
     if needed:
@@ -556,6 +557,9 @@ def stimulus(cell, corner, settings, point, load, launch_edge):
         raise TimingError(f"the library of {cell.name} gives {settings['nom_voltage']:g} V and "
                           f"{settings['nom_temperature']:g} C, where its corner {corner.name} is {corner.vdd:g} V and "
                           f"{corner.temp:g} C")
+    if settings.get("slew_derate_from_library", 1.0) != 1.0:
+        raise TimingError(f"the library of {cell.name} derates its slews by {settings['slew_derate_from_library']:g}, "
+                          f"which the playback's ramps do not model")
     spans = {edge: (settings[f"slew_upper_threshold_pct_{edge}"] - settings[f"slew_lower_threshold_pct_{edge}"]) / 100
              for edge in EDGES}
     if abs(spans["rise"] - spans["fall"]) > 1e-9 or not 0 < spans["rise"] <= 1:

@@ -399,8 +399,8 @@ The plan's section Mapping and timed paths was built as written, and one planted
    * - 53
      - The deck takes its thresholds, ramp span, supply and temperature from the characterisation, so a library that labels any of them wrongly still agrees.
      - medium
-     - Taken. The playback reads its crossings at the library's input and output thresholds and makes each ramp from its slew thresholds. A library whose nom_voltage or nom_temperature differs from its corner, or whose rise and fall slew spans differ, fails.
-     - tests/test_mapping.py, stimulus from the library's thresholds and the four refusals
+     - Taken. The playback reads its crossings at the library's input and output thresholds and makes each ramp from its slew thresholds. A library whose nom_voltage or nom_temperature differs from its corner, whose rise and fall slew spans differ, or whose slew_derate_from_library is not 1, fails.
+     - tests/test_mapping.py, stimulus from the library's thresholds and the five refusals
    * - 54
      - sg13g2_dlhq_1 and sg13g2_sdfbbp_1 are left out of lib/, so the techmap and the SG13G2 latch never run in CI, and a new library could be skipped.
      - medium

@@ -360,7 +360,8 @@ def test_stimulus_gives_a_slow_ramp_room():
 
 @pytest.mark.parametrize("changes, message", [
     ({"nom_voltage": 1.7}, "where its corner"), ({"nom_temperature": 27.0}, "where its corner"),
-    ({"slew_upper_threshold_pct_fall": 70.0}, "one span"), ({"input_threshold_pct_rise": None}, "lacks")])
+    ({"slew_upper_threshold_pct_fall": 70.0}, "one span"), ({"input_threshold_pct_rise": None}, "lacks"),
+    ({"slew_derate_from_library": 0.6}, "derates")])
 def test_stimulus_refuses_a_library_unlike_its_corner(changes, message):
     print(f"stimulus: a library with {changes} fails")
     cell = cells.load("sky130_fd_sc_hd__dfxtp_1")

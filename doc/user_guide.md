@@ -383,7 +383,7 @@ The last-interval point lies where the table's grid is sparsest, off the grid in
 
 sta/paths.tcl reads the Liberty and the mapped netlist, fixes its command units to ns and pF whatever units the library names, and creates a 10 ns clock on the clock or gate ports. It sets the clock transition of the point and a 50 ps data transition, loads the output port with the cell's D pin capacitance and adds the point's capacitor to the first cell's output net. It reports the rising and the falling arrival at the second cell's D. The parser knows every line of that report by its columns. A warning, anything on standard error, an unknown or misplaced line, a missing path or a report cut short fails the library. So does a path launched by another clock edge than the library's clock-to-Q arc.
 
-The playback deck comes from asyncsettle/templates/path.sp. Each instance is the extracted subcircuit of build/extracted/CELL.spice with its nodes in the order of the .subckt line. The supplies and wells are those of the characterisation decks, ties sit on the supply or ground, and unused outputs are left open. The ramps and the levels at which the deck reads its crossings come from the library's own header. A slew S is a straight ramp of S over the span between its slew thresholds, and the clock and output are read at its input and output thresholds. A library whose nominal voltage or temperature differs from its corner's fails. The clock ports share one clock source. A first active edge stores the old level, then the data port moves while the clock is inactive, and the next active edge launches the measured edge. Each output edge is one transient at the direct method's tolerances. A run whose output was not at its old level before the edge, or not at its new level at the end, fails.
+The playback deck comes from asyncsettle/templates/path.sp. Each instance is the extracted subcircuit of build/extracted/CELL.spice with its nodes in the order of the .subckt line. The supplies and wells are those of the characterisation decks, ties sit on the supply or ground, and unused outputs are left open. The ramps and the levels at which the deck reads its crossings come from the library's own header. A slew S is a straight ramp of S over the span between its slew thresholds, and the clock and output are read at its input and output thresholds. A library whose nominal voltage or temperature differs from its corner's fails, as does one that derates its slews. The clock ports share one clock source. A first active edge stores the old level, then the data port moves while the clock is inactive, and the next active edge launches the measured edge. Each output edge is one transient at the direct method's tolerances. A run whose output was not at its old level before the edge, or not at its new level at the end, fails.
 
 OpenSTA's arrival must lie within 10 % of the simulated one for each point and edge. This is an accuracy gate. It fails `asyncsettle paths` and CI when missed and never stands in signoff/pending. A library that Yosys cannot map fails with Yosys's own message. It is reported as open only while signoff/pending holds the row asyncsettle:yosys:CELL, and a library that maps while such a row stands fails, so that the row is dropped.
 
