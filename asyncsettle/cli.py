@@ -184,7 +184,7 @@ def parser():
                                             "to the second cell's data pin in OpenSTA, and play it back in ngspice.")
     paths.add_argument("libraries", nargs="+", metavar="LIB", help="written Liberty file")
     paths.add_argument("--report", type=Path, default=PATHS_REPORT, metavar="CSV",
-                       help="report, one row per library and edge (default: build/reports/timed_paths.csv)")
+                       help="report, one row per library, point and edge (default: build/reports/timed_paths.csv)")
     paths.add_argument("--fresh", action="store_true",
                        help="ignore cached logs and rerun every simulation, overwriting the cache (default: off)")
     paths.set_defaults(handler=_paths)

@@ -26,6 +26,7 @@ THRESHOLDS = (
     "slew_upper_threshold_pct_fall",
 )
 NOMINAL = ("nom_process", "nom_temperature", "nom_voltage")
+SETTINGS = THRESHOLDS + ("slew_derate_from_library",) + NOMINAL
 TEXT_UNITS = ("voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -80,7 +81,7 @@ def read_header(kit):
     # Copy units, thresholds and nominal conditions
     for name in TEXT_UNITS:
         header[name] = _text(_required(library, name, path))
-    for name in THRESHOLDS + ("slew_derate_from_library",) + NOMINAL:
+    for name in SETTINGS:
         header[name] = _number(_required(library, name, path), name, path)
     header["default_operating_conditions"] = _text(_required(library, "default_operating_conditions", path))
 
@@ -477,8 +478,7 @@ def _interpret(library, path):
 
     # Keep the thresholds and nominal conditions the file gives
     result["settings"] = {name: _number(library.get_attribute(name), name, path)
-                          for name in THRESHOLDS + ("slew_derate_from_library",) + NOMINAL
-                          if library.get_attribute(name) is not None}
+                          for name in SETTINGS if library.get_attribute(name) is not None}
 
     # Read the storage group
     for kind in ("ff", "latch"):

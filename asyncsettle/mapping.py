@@ -357,7 +357,7 @@ COLUMNS = ("cap", "slew", "delay", "time")
 
 
 def parse_report(text, launch, capture):
-    """Arrival at capture, from launch's clock edge, per output edge, in the library's time unit.
+    """Arrival at capture, from launch's clock edge, per output edge, in the report's unit (ns in sta/paths.tcl).
 
     Every line must be one the parser knows, and the report must hold one path for each edge and end with the
     script's closing mark, so that a garbled or cut report fails.
