@@ -30,7 +30,7 @@ build/extracted/sg13g2_%.spice:
 characterise: $(VENV)/installed $(NETLISTS)
 	$(PYTHON) -m asyncsettle characterise $(CELLS) --out build/lib
 	$(PYTHON) -m asyncsettle check build/lib/*/*.lib --convergence $(CONVERGENCE) --publish lib \
-	    --report reports/metastability.csv
+	    --report reports/metastability.csv --constraint-report reports/constraints.csv
 
 check: $(VENV)/installed $(NETLISTS)
 	$(PYTHON) -m asyncsettle check lib/*/*.lib

@@ -5,7 +5,7 @@ import json
 from dataclasses import asdict
 from pathlib import Path
 
-from . import __version__, cells, clear, direct, limits, liberty, nldm, runner
+from . import __version__, cells, clear, constraints, direct, limits, liberty, nldm, runner
 from .cells import ROOT
 
 LIBRARY = ROOT / "lib"
@@ -75,8 +75,8 @@ def tables(cell, corner):
         runner.progress(f"{cell.name}: {cell.data}-to-Q tables")
         transparent_tables, _ = nldm.timing_tables(cell, corner, nldm.shipped_index(cell, cell.outputs[0], cell.data),
                                                    point=nldm.transparent_point, what=f"{cell.data}-to-Q tables")
-    runner.progress(f"{cell.name}: setup and hold")
-    constraint_tables = nldm.constraint_tables(cell, corner)
+    runner.progress(f"{cell.name}: constraint tables")
+    constraint_tables, release_tables = constraints.cell_tables(cell, corner)
     runner.progress(f"{cell.name}: pin capacitance")
     capacitances = runner.parallel(nldm.pin_capacitance, [(cell, corner, pin) for pin in cell.inputs],
                                    f"{cell.name} pin capacitance")
@@ -94,7 +94,7 @@ def tables(cell, corner):
             arcs.append({"pin": pin, "related_pin": cell.clock, "timing_type": f"{kind}_{EDGE_WORDS[cell.decision_edge]}",
                          "tables": {name: constraint_tables[pin, kind, name] for name in ("rise_constraint", "fall_constraint")}})
     if clear.has_clear(cell):
-        arcs += clear_arcs(cell, corner)
+        arcs += clear_arcs(cell, corner, release_tables)
     pins = {}
     for pin, role in cell.pins.items():
         if role == "output":
@@ -106,14 +106,13 @@ def tables(cell, corner):
     return pins, arcs, index
 
 
-def clear_arcs(cell, corner):
-    """Clear and preset arcs of the outputs, recovery, removal and pulse width, for each clear or preset pin."""
+def clear_arcs(cell, corner, release_tables):
+    """Clear and preset arcs of the outputs, with the recovery, removal and pulse width of each clear or preset pin."""
     found = []
     for role in clear.roles(cell):
         runner.progress(f"{cell.name}: {role} arcs")
         delay_tables, _ = clear.clear_tables(cell, corner, role=role)
-        runner.progress(f"{cell.name}: {role} recovery, removal and pulse width")
-        found += clear.arcs(cell, delay_tables, clear.constraint_tables(cell, corner, role=role), role)
+        found += clear.arcs(cell, delay_tables, release_tables[role], role)
     return found
 
 

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, decks, direct, kits, limits, liberty, netlists, runner
+from . import cells, constraints, decks, direct, kits, limits, liberty, netlists, nldm, runner
 from .cells import ROOT
 from .decks import Setting, number
 
@@ -186,6 +186,8 @@ class Library:
     problem: str = ""
     misses: list = field(default_factory=list)
     rows: list = field(default_factory=list)
+    arcs: list = field(default_factory=list)
+    constraint_rows: list = field(default_factory=list)
 
     @property
     def passed(self):
@@ -232,6 +234,7 @@ def read_library(path):
         library.name = found["cell"]
         library.corner_name = found["library"].rsplit("__", 1)[-1]
         library.point, library.edges = model_of(found, path)
+        library.arcs = found["arcs"]
         library.cell = cells.load(library.name)
         library.kit = library.cell.short_kit
         library.corner = library.cell.kit.corner(library.corner_name)
@@ -297,8 +300,81 @@ def targets_of(text):
     return {tuple(item.strip().partition(":")[::2]) for item in (text or "").split(",") if item.strip()}
 
 
-def main(paths, convergence_target, report, command=None, publish=None):
-    """Judge every library, write a report row for each edge, publish those that pass, and return the exit status.
+# Constraint tables off their grids
+
+CONSTRAINT_COLUMNS = ("cell", "corner", "table", "index_1_points", "index_2_points", "points_checked", "worst_index_1_ps",
+                      "worst_index_2_ps", "table_ps", "searched_ps", "worst_share", "verdict")
+
+
+def constraint_choice(text):
+    """{cell: set of table names, or None for all of them} from CELL[:TABLE],...; None for all, {} for none."""
+    text = (text or "all").strip()
+    if text == "all":
+        return None
+    if text == "none":
+        return {}
+    chosen = {}
+    for item in text.split(","):
+        name, _, table = item.strip().partition(":")
+        if not name:
+            raise CheckError(f"--constraints {text!r} holds an empty item; give CELL or CELL:TABLE, comma-separated")
+        if table:
+            if name in chosen and chosen[name] is None:
+                continue
+            chosen.setdefault(name, set()).add(table)
+        else:
+            chosen[name] = None
+    return chosen
+
+
+def check_constraints(libraries, choice):
+    """Search the chosen constraint tables of every checkable library off its grid, and record rows and misses."""
+    checked = []
+    for library in libraries:
+        if library.problem or (choice is not None and library.name not in choice):
+            continue
+        try:
+            items, problems = constraints.to_check(library.cell, library.corner, library.arcs,
+                                                   None if choice is None else choice[library.name])
+        except nldm.TableError as error:
+            items, problems = [], [str(error)]
+        for problem in problems:
+            runner.progress(f"check: FAIL {library.name} {problem}")
+            library.misses.append(problem)
+            library.constraint_rows.append({"cell": library.name, "corner": library.corner_name,
+                                            "verdict": f"cannot check: {problem}"})
+        checked += [(library, item) for item in items]
+    if not checked:
+        return
+    constraints.check_searches([item for _, item in checked], "check: constraint tables")
+    for library, item in checked:
+        library.constraint_rows.append(judge_table(library, item))
+
+
+def judge_table(library, item):
+    """The report row of one table, with a miss recorded where its worst share exceeds 1 or a search failed."""
+    found = {"cell": library.name, "corner": library.corner_name, "table": item.name,
+             "index_1_points": len(item.table.axes[0]),
+             "index_2_points": len(item.table.axes[1]) if len(item.table.axes) > 1 else "",
+             "points_checked": len(item.points)}
+    if item.problem:
+        runner.progress(f"check: FAIL {library.name} {item.name}: {item.problem}")
+        library.misses.append(f"constraint table {item.name} could not be checked: {item.problem}")
+        return found | {"verdict": f"cannot check: {item.problem}"}
+    point, stated, searched, share = constraints.worst_share(item.shares)
+    found |= {"worst_index_1_ps": point[0] * 1e12, "worst_index_2_ps": point[1] * 1e12 if len(point) > 1 else "",
+              "table_ps": stated * 1e12, "searched_ps": searched * 1e12, "worst_share": share}
+    runner.progress(f"check: {library.name} {item.name} off the grid: worst {share:.3g} of its bound, "
+                    f"{'pass' if share <= 1 else 'FAIL'}")
+    if share > 1:
+        library.misses.append(f"constraint table {item.name} missed off its grid: {constraints.describe(item.table, (point, stated, searched, share))}")
+        return found | {"verdict": f"miss: {share:.3g} of the bound"}
+    return found | {"verdict": "pass"}
+
+
+def main(paths, convergence_target, report, command=None, publish=None, constraint_target="all", constraint_report=None):
+    """Judge every library, write a report row for each edge and constraint table, publish those that pass, and return
+    the exit status.
 
     The status is 0 when every library passes, 2 when a tool or the kit is missing, and 1 for any other miss.
     """
@@ -341,6 +417,11 @@ def main(paths, convergence_target, report, command=None, publish=None):
     for (library, edge, model), result in zip(edges, found):
         judge_edge(library, edge, model, result)
 
+    # Search the constraint tables off their grids
+    choice = constraint_choice(constraint_target)
+    check_constraints(libraries, choice)
+    unmatched = sorted(set(choice or {}) - {library.name for library in libraries})
+
     # Give a library that cannot be checked a row for each edge, or one row where its edges are unknown
     rows = []
     for library in libraries:
@@ -355,12 +436,18 @@ def main(paths, convergence_target, report, command=None, publish=None):
     if report:
         write_report(report, [found for _, found in sorted(rows, key=lambda pair: pair[0])],
                      command or "asyncsettle check " + " ".join(map(str, paths)))
+    if constraint_report:
+        write_report(constraint_report, [found for library in sorted(libraries, key=lambda entry: entry.order())
+                                         for found in library.constraint_rows]
+                     + [{"cell": name, "verdict": f"cannot check: no library of {name} was given"} for name in unmatched],
+                     command or "asyncsettle check " + " ".join(map(str, paths)), CONSTRAINT_COLUMNS)
     if publish:
         publish_libraries(libraries, Path(publish))
 
     # Summarise
     failed = [library.reason for library in libraries if library.problem]
     failed += [f"{library.name} {miss}" for library in libraries for miss in library.misses]
+    failed += [f"--constraints names {name}, but no library of it was given" for name in unmatched]
     if not libraries:
         failed.append("no library was given")
     for line in failed:

@@ -201,13 +201,13 @@ def clear_tables(cell, corner, index=None, role="clear"):
 
 # Recovery and removal
 
-def release_control(cell, corner, bench, kind, times, role="clear"):
-    """Bisection of the clear release against the clock edge, in one control loop."""
+def release_control(cell, corner, bench, kind, times, role="clear", bracket=None):
+    """Search of the clear release against the clock edge, in one control loop."""
     edge, stop = times
     tran = transient(bench, stop)
     pin = fitted_node(cell)
     vmid = number(corner.vdd / 2)
-    lead = nldm.lead(bench.clock_slew, bench.clear_slew)
+    lead = nldm.ahead(bench.clock_slew, bench.clear_slew)
     early = EARLY_RELEASE + bench.clear_ramp / 2 + bench.clock_ramp / 2
     level_time = number(stop - 1e-13)
     if kind == "recovery":
@@ -221,40 +221,48 @@ def release_control(cell, corner, bench, kind, times, role="clear"):
                "end",
                "setplot const", "destroy all"]
     else:
-        # Removal holds when no output leaves its rail by more than a tenth of the supply
         moved, low, high = "after", -early, lead
-        run = ["reset", tran]
-        checks = []
-        for name in cell.outputs:
-            if not forced_high(cell, name, role):
-                run.append(f"meas tran worst_{node(name)} max v({node(name)}) from=50e-12 to={level_time}")
-                checks.append(f"(worst_{node(name)} lt {number(PEAK_SHARE * corner.vdd)})")
-            else:
-                run.append(f"meas tran worst_{node(name)} min v({node(name)}) from=50e-12 to={level_time}")
-                checks.append(f"(worst_{node(name)} gt {number((1 - PEAK_SHARE) * corner.vdd)})")
-        run += [f"let const.ok = {' & '.join(checks)}", "setplot const", "destroy all"]
+        measures, test = undisturbed(cell, corner, role, level_time)
+        run = ["reset", tran, *measures, f"let const.ok = {test}", "setplot const", "destroy all"]
     return decks.control(
         "constraint.control", assign="alterparam ahead = 0\nalterparam after = 0", edge_time=number(edge),
         reference=number(edge), reference_measure="", moved=moved, normal_offset=number(high), tran=tran, pin=pin,
         level_time=level_time, vmid=vmid,
-        push_out=1 + nldm.PUSH_OUT, low=number(low), high=number(high), run="\n".join(run), steps=nldm.CONSTRAINT_STEPS)
+        push_out=1 + nldm.PUSH_OUT, run="\n".join(run), **nldm.search_fields(low, high, bracket))
 
 
-def release(cell, corner, kind, clock_slew, clear_slew, tolerance=decks.PRODUCTION, role="clear"):
+def undisturbed(cell, corner, role, level_time):
+    """Measures and the test that no output leaves the rail its pin forces by more than a tenth of the supply.
+
+    Removal holds only then, because a clock edge that the release lets through can move an output part way and back.
+    """
+    measures, tests = [], []
+    for name in cell.outputs:
+        if not forced_high(cell, name, role):
+            measures.append(f"meas tran worst_{node(name)} max v({node(name)}) from=50e-12 to={level_time}")
+            tests.append(f"(worst_{node(name)} lt {number(PEAK_SHARE * corner.vdd)})")
+        else:
+            measures.append(f"meas tran worst_{node(name)} min v({node(name)}) from=50e-12 to={level_time}")
+            tests.append(f"(worst_{node(name)} gt {number((1 - PEAK_SHARE) * corner.vdd)})")
+    return measures, " & ".join(tests)
+
+
+def release(cell, corner, kind, clock_slew, clear_slew, tolerance=decks.PRODUCTION, role="clear", bracket=None,
+            width=False):
     """Recovery (the pin is released before the clock) or removal (after it) at one slew pair, in seconds."""
     _, data_slew, load = limits.point()
     bench = Bench(clock_slew, data_slew, clear_slew, load, tolerance)
-    times = bench.release_times(nldm.lead(clock_slew, clear_slew))
-    control = release_control(cell, corner, bench, kind, times, role)
+    times = bench.release_times(nldm.ahead(clock_slew, clear_slew))
+    control = release_control(cell, corner, bench, kind, times, role, bracket)
     text = deck(cell, corner, bench, "release", times, control,
                 f"{kind} of {cell.name} {role}, clock slew {clock_slew * 1e12:.4g} ps, {role} slew "
                 f"{clear_slew * 1e12:.4g} ps", role)
-    return nldm.bisected(runner.run(cell.kit, text, f"{cell.name}-{kind}-{role}"), f"{cell.name} {role} {kind}")
+    return nldm.bisected(runner.run(cell.kit, text, f"{cell.name}-{kind}-{role}"), f"{cell.name} {role} {kind}", width)
 
 
 # Pulse width
 
-def width_control(cell, corner, bench, times, side_state, role="clear"):
+def width_control(cell, corner, bench, times, side_state, role="clear", bracket=None):
     _, _, edge, stop = times
     tran = transient(bench, stop)
     pin = fitted_node(cell)
@@ -274,44 +282,21 @@ def width_control(cell, corner, bench, times, side_state, role="clear"):
         "constraint.control", assign=f"alterparam cside = {clock_level}\nalterparam dside = {data_level}",
         edge_time=number(edge), reference=number(edge), reference_measure="", moved="width",
         normal_offset=number(normal), tran=tran, pin=pin, level_time=level_time, vmid=vmid, push_out=1 + nldm.PUSH_OUT,
-        low=number(SHORT_PULSE), high=number(normal), run="\n".join(run), steps=nldm.CONSTRAINT_STEPS)
+        run="\n".join(run), **nldm.search_fields(SHORT_PULSE, normal, bracket))
 
 
-def pulse_width(cell, corner, clear_slew, side_state, tolerance=decks.PRODUCTION, role="clear"):
+def pulse_width(cell, corner, clear_slew, side_state, tolerance=decks.PRODUCTION, role="clear", bracket=None,
+                width=False):
     """Shortest pulse, 50 % to 50 %, after which the output takes the forced level within the push-out of a long pulse."""
     clock_slew, data_slew, load = limits.point()
     bench = Bench(clock_slew, data_slew, clear_slew, load, tolerance)
     times = bench.pulse_times(NORMAL_WIDTH + bench.clear_ramp)
-    control = width_control(cell, corner, bench, times, side_state, role)
+    control = width_control(cell, corner, bench, times, side_state, role, bracket)
     state = "".join(map(str, side_state))
     text = deck(cell, corner, bench, "pulse", times, control,
                 f"{role} pulse width of {cell.name}, CLK and D {state}, {role} slew {clear_slew * 1e12:.4g} ps", role)
-    return nldm.bisected(runner.run(cell.kit, text, f"{cell.name}-width-{role}-{state}"), f"{cell.name} {role} pulse width")
-
-
-def constraint_tables(cell, corner, slews=nldm.CONSTRAINT_SLEWS, role="clear"):
-    """Recovery and removal on the constraint index, and the pulse width of the slowest side state."""
-    jobs = [(cell, corner, kind, clock_slew, clear_slew)
-            for kind in ("recovery", "removal") for clock_slew in slews for clear_slew in slews]
-    widths = [(cell, corner, clear_slew, state) for clear_slew in slews for state in SIDE_STATES]
-    values = runner.parallel(_job, [("release", *job, decks.PRODUCTION, role) for job in jobs]
-                             + [("width", *job, decks.PRODUCTION, role) for job in widths],
-                             f"{cell.name} {role} recovery, removal and pulse width")
-    found = dict(zip([job[2:] for job in jobs], values[:len(jobs)]))
-    tables = {}
-    for kind in ("recovery", "removal"):
-        matrix = np.array([[found[kind, clock_slew, clear_slew] for clear_slew in slews] for clock_slew in slews])
-        tables[kind] = {"index_1": list(slews), "index_2": list(slews), "values": matrix}
-    by_state = dict(zip([(job[2], job[3]) for job in widths], values[len(jobs):]))
-    tables["width"] = {"index_1": list(slews),
-                       "values": np.array([slowest([(by_state[slew, state],) for state in SIDE_STATES])[0]
-                                           for slew in slews])}
-    tables["width_states"] = by_state
-    return tables
-
-
-def _job(kind, *arguments):
-    return release(*arguments) if kind == "release" else pulse_width(*arguments)
+    return nldm.bisected(runner.run(cell.kit, text, f"{cell.name}-width-{role}-{state}"), f"{cell.name} {role} pulse width",
+                         width)
 
 
 # Liberty groups

@@ -17,6 +17,7 @@ CONVERGENCE = "sky130_fd_sc_hd__dlxtp_1:rise"
 SWEEP_REPORT = ROOT / "build" / "reports" / "sweep.md"
 SWEEP_PLOTS = ROOT / "build" / "sweep"
 PATHS_REPORT = ROOT / "build" / "reports" / "timed_paths.csv"
+CONSTRAINT_REPORT = ROOT / "build" / "reports" / "constraints.csv"
 
 
 class UsageError(ValueError):
@@ -84,10 +85,17 @@ def _check(arguments):
             if edge not in direct.EDGES:
                 raise UsageError(f"--convergence {arguments.convergence!r} names no edge; give CELL:rise or CELL:fall")
         target = arguments.convergence
+    try:
+        chosen = checks.constraint_choice(arguments.constraints)
+    except checks.CheckError as error:
+        raise UsageError(str(error)) from None
+    for name in chosen or {}:
+        cells.load(name)
     runner.workers()
 
     _fresh(arguments)
-    return checks.main(arguments.libraries, target, arguments.report, _command("check"), arguments.publish)
+    return checks.main(arguments.libraries, target, arguments.report, _command("check"), arguments.publish,
+                       arguments.constraints, arguments.constraint_report)
 
 
 def _sweep(arguments):
@@ -154,6 +162,11 @@ def parser():
                             f"(default: {CONVERGENCE})")
     check.add_argument("--report", type=Path, default=REPORT, metavar="CSV",
                        help="report of the checks, one row per edge (default: build/reports/metastability.csv)")
+    check.add_argument("--constraints", default="all", metavar="CELL[:TABLE][,...]",
+                       help="constraint tables searched again off their grids, all, none, or comma-separated cells "
+                            "and tables named PIN/RELATED_PIN/TIMING_TYPE/TABLE (default: all)")
+    check.add_argument("--constraint-report", type=Path, default=CONSTRAINT_REPORT, metavar="CSV",
+                       help="report of the constraint tables, one row per table (default: build/reports/constraints.csv)")
     check.add_argument("--publish", type=Path, metavar="DIR",
                        help="copy the libraries that pass into DIR/KIT; a library that misses leaves DIR as it is "
                             "(default: none, nothing is copied)")

@@ -66,10 +66,16 @@ class Setting:
     most_offset: float
     window: float
     tolerance: Tolerance = PRODUCTION
+    storing_slew: float = None
 
     @property
     def clock_ramp(self):
         return ramp(self.clock_slew)
+
+    @property
+    def storing_ramp(self):
+        """Ramp of the setting cycle's two clock edges, the decision edge's unless a storing slew is given."""
+        return self.clock_ramp if self.storing_slew is None else ramp(self.storing_slew)
 
     @property
     def data_ramp(self):
@@ -78,9 +84,10 @@ class Setting:
     def times(self):
         """Setting-cycle edges, decision edge and stop time."""
         settle = self.load * 25e-9 / 1e-12
-        first_rise = self.clock_ramp + 50e-12
-        first_fall = first_rise + 400e-12 + self.clock_ramp + settle
-        edge = first_fall + self.clock_ramp + self.most_offset + self.data_ramp + 200e-12 + settle
+        storing = self.storing_ramp
+        first_rise = storing + 50e-12
+        first_fall = first_rise + 400e-12 + storing + settle
+        edge = first_fall + storing + self.most_offset + self.data_ramp + 200e-12 + settle
         return first_rise, first_fall, edge, edge + self.window
 
 
@@ -115,8 +122,9 @@ def flop_deck(cell, corner, setting, control, title, netlist=None, clock_edge=No
     low, high = "0", "{vdd}"
     if (clock_edge or cell.decision_edge) == "fall":
         low, high = high, low
-    points = [(0, low), (first_rise - setting.clock_ramp / 2, low), (first_rise + setting.clock_ramp / 2, high),
-              (first_fall - setting.clock_ramp / 2, high), (first_fall + setting.clock_ramp / 2, low),
+    storing = setting.storing_ramp
+    points = [(0, low), (first_rise - storing / 2, low), (first_rise + storing / 2, high),
+              (first_fall - storing / 2, high), (first_fall + storing / 2, low),
               (edge - setting.clock_ramp / 2, low), (edge + setting.clock_ramp / 2, high)]
     return template("flop.sp").substitute(
         title=title, header="\n".join(cell.kit.header(corner)),

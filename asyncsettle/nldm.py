@@ -1,6 +1,7 @@
 """Clock-to-Q tables, setup and hold, pin capacitance"""
 
 import re
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -12,12 +13,51 @@ CONSTRAINT_SLEWS = (10e-12, 500e-12, 1500e-12)
 MIDPOINT_PCT = 5.0
 MIDPOINT_PS = 2.0
 REFINE_ROUNDS = 3
-CONSTRAINT_STEPS = 16
+SEARCH_STEPS = 20
+WIDENINGS = 8
 PUSH_OUT = 0.10
+CONSTRAINT_SETTLE = 1.5e-9
 
 
 class TableError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Bracket:
+    """The first bracket of a search, centred on the value that its neighbours predict.
+
+    A screen stops as soon as its first bracket holds, because it only asks whether the value lies within it.
+    """
+    centre: float
+    half_width: float
+    screen: bool = False
+
+
+def search_fields(floor, ceiling, bracket=None, table=None):
+    """Template fields of a constraint search between floor and ceiling.
+
+    Without a bracket both limits are run first. With one, the search starts around its centre and widens
+    towards either limit, doubling at each step, until its two ends differ.
+    """
+    low, high = floor, ceiling
+    if bracket is not None:
+        if not bracket.half_width > 0:
+            raise TableError(f"a search bracket needs a positive half width, not {bracket.half_width!r}")
+
+        # Keep the first bracket inside the range
+        width = bracket.half_width
+        centre = min(max(bracket.centre, floor + width), ceiling - width)
+        low, high = max(centre - width, floor), min(centre + width, ceiling)
+    resolution = (table or limits.load())["liberty"]["constraint_search_ps"] * 1e-12
+
+    # Screen only a bracket that the range leaves whole, so that a held screen brackets its own centre
+    screen = bracket is not None and bracket.screen and low == bracket.centre - bracket.half_width \
+        and high == bracket.centre + bracket.half_width
+    first = 2 * (high - low) if screen else resolution
+    return {"low": number(low), "high": number(high), "floor": number(floor), "ceiling": number(ceiling),
+            "widenings": WIDENINGS, "resolution": number(resolution), "first_resolution": number(first),
+            "steps": SEARCH_STEPS}
 
 
 def shipped_index(cell, pin, related):
@@ -79,6 +119,24 @@ def edge_measures(cell, stop, corner, edge):
 def lead(clock_slew, data_slew):
     """Data offset that leaves the first data edge whole before the clock edge, however slow either ramp."""
     return NORMAL_OFFSET + 2 * decks.ramp(data_slew) + decks.ramp(clock_slew)
+
+
+def ahead(clock_slew, data_slew):
+    """Offset of a constraint search's normal run, whose data ramp ends 1 ns before the clock ramp starts."""
+    return NORMAL_OFFSET + decks.ramp(data_slew) / 2 + decks.ramp(clock_slew) / 2
+
+
+def constraint_setting(kind, clock_slew, data_slew, load, tolerance):
+    """The bench of a setup or hold search, whose window lasts 1.5 ns beyond a clock ramp and half a data ramp.
+
+    The setting cycle runs at the metastability point's clock slew, because it only stores the old level, and a slow
+    one would lengthen every run of the search by three clock ramps. A hold search keeps the longer lead, because its
+    data pulse must be able to end a whole ramp before the clock edge however slow the data ramp.
+    """
+    storing_slew, _, _ = limits.point()
+    offset = ahead(clock_slew, data_slew) if kind == "setup" else lead(clock_slew, data_slew)
+    window = decks.ramp(clock_slew) + decks.ramp(data_slew) / 2 + CONSTRAINT_SETTLE
+    return Setting(clock_slew, data_slew, load, offset, window, tolerance, storing_slew)
 
 
 def table_window(load):
@@ -227,8 +285,8 @@ def midpoint_misses(tables, centres, measured):
     return misses
 
 
-def constraint_control(cell, corner, setting, kind, edge, steering=None):
-    """Bisection of the offset at which the output pushes out by the limit, in one control loop.
+def constraint_control(cell, corner, setting, kind, edge, steering=None, bracket=None):
+    """Search of the offset at which the output pushes out by the limit, in one control loop.
 
     A flip-flop's delay counts from the clock edge. A latch's counts from the data edge, because its output
     follows the data before the gate closes, so the push-out is that of the D-to-Q delay.
@@ -236,7 +294,7 @@ def constraint_control(cell, corner, setting, kind, edge, steering=None):
     tran, stop = decks.transient(setting)
     pin = node(cell.fitted[0])
     vmid = number(corner.vdd / 2)
-    ahead = lead(setting.clock_slew, setting.data_slew)
+    ahead = setting.most_offset
     moving, _ = steering or cell.constrained[0]
     # The odd picosecond keeps bisection trials off round values, where a data breakpoint can land on
     # another one and stop ngspice with a time step too small.
@@ -273,8 +331,8 @@ def constraint_control(cell, corner, setting, kind, edge, steering=None):
         "constraint.control", assign="\n".join(f"alterparam {key} = {value}" for key, value in fixed.items()),
         edge_time=edge_time, reference=reference if cell.is_latch else edge_time, reference_measure=measure,
         moved=moved, normal_offset=number(ahead if kind == "setup" else NORMAL_OFFSET),
-        tran=tran, pin=pin, level_time=number(stop - 1e-13), vmid=vmid, push_out=1 + PUSH_OUT, low=number(low),
-        high=number(high), run=run, steps=CONSTRAINT_STEPS)
+        tran=tran, pin=pin, level_time=number(stop - 1e-13), vmid=vmid, push_out=1 + PUSH_OUT, run=run,
+        **search_fields(low, high, bracket))
 
 
 def latch_hold_check(corner, pin, sense, edge_time, stop):
@@ -330,55 +388,39 @@ def evaluate(expression, levels, name):
         raise TableError(f"{name}: {expression!r} is not a function") from None
 
 
-def constraint(cell, corner, kind, edge, clock_slew, data_slew, tolerance=decks.PRODUCTION, steering=None):
+def constraint(cell, corner, kind, edge, clock_slew, data_slew, tolerance=decks.PRODUCTION, steering=None,
+               bracket=None, width=False):
     """Setup or hold at one slew pair: data before the clock for setup, held after it for hold, in seconds.
 
-    steering is a constrained input with the levels of the other inputs, the data pin by default.
+    steering is a constrained input with the levels of the other inputs, the data pin by default. bracket is
+    where the search starts, the whole range by default.
     """
     pin, side = steering or cell.constrained[0]
     _, _, load = limits.point()
-    setting = Setting(clock_slew, data_slew, load, lead(clock_slew, data_slew), decks.ramp(clock_slew) + 3e-9, tolerance)
-    control = constraint_control(cell, corner, setting, kind, edge, (pin, side))
+    setting = constraint_setting(kind, clock_slew, data_slew, load, tolerance)
+    control = constraint_control(cell, corner, setting, kind, edge, (pin, side), bracket)
     state = "".join(f" {name}={level}" for name, level in side.items())
     title = (f"{kind} of {cell.name} {pin}{state}, data {edge}, clock slew {clock_slew * 1e12:.4g} ps, "
              f"data slew {data_slew * 1e12:.4g} ps")
     deck = decks.flop_deck(cell, corner, setting, control, title, data_pin=pin, held=bench_levels(cell, pin, side))
-    return bisected(runner.run(cell.kit, deck, f"{cell.name}-{kind}-{pin}-{edge}"), f"{cell.name} {pin} {kind} {edge}")
+    return bisected(runner.run(cell.kit, deck, f"{cell.name}-{kind}-{pin}-{edge}"), f"{cell.name} {pin} {kind} {edge}",
+                    width)
 
 
-def bisected(log, what):
-    """The midpoint of the final bracket of a constraint.control search."""
+def bisected(log, what, width=False):
+    """The midpoint of the final bracket of a constraint.control search, with the bracket's width where asked."""
     found = [record for record in runner.records(log) if record["label"] == "constraint"]
     if len(found) != 1:
         raise TableError(f"{what}: the constraint deck printed no result")
     record = found[0]
+    if record["fault"] == 1:
+        raise TableError(f"{what}: the search bracket ends gave outcomes {record['oklo']:g} and {record['okhi']:g} "
+                         f"after {record['widened']:g} widenings")
     if record["fault"]:
-        raise TableError(f"{what}: the search bracket ends gave outcomes {record['oklo']:g} and {record['okhi']:g}")
-    return 0.5 * (record["lo"] + record["hi"])
-
-
-def constraint_tables(cell, corner, slews=CONSTRAINT_SLEWS):
-    """Setup and hold tables of every constrained input, keyed (pin, kind, rise_constraint or fall_constraint).
-
-    Where a pin is searched in several side states, each entry is the largest, so that it holds in every state.
-    """
-    jobs = [(cell, corner, kind, edge, clock_slew, data_slew, decks.PRODUCTION, steering)
-            for steering in cell.constrained for kind in ("setup", "hold") for edge in ("rise", "fall")
-            for clock_slew in slews for data_slew in slews]
-    values = runner.parallel(constraint, jobs, f"{cell.name} setup and hold")
-    found = {}
-    for job, value in zip(jobs, values):
-        pin = job[-1][0]
-        found.setdefault((pin, *job[2:6]), []).append(value)
-    tables = {}
-    for pin in dict.fromkeys(pin for pin, _ in cell.constrained):
-        for kind in ("setup", "hold"):
-            for edge in ("rise", "fall"):
-                matrix = np.array([[largest(found[pin, kind, edge, clock_slew, data_slew]) for data_slew in slews]
-                                   for clock_slew in slews])
-                tables[pin, kind, f"{edge}_constraint"] = {"index_1": list(slews), "index_2": list(slews),
-                                                           "values": matrix}
-    return tables
+        raise TableError(f"{what}: the bracket was still {(record['hi'] - record['lo']) * 1e12:.3g} ps wide "
+                         f"after {record['step']:g} bisection steps")
+    value = 0.5 * (record["lo"] + record["hi"])
+    return (value, record["hi"] - record["lo"]) if width else value
 
 
 def largest(values):

@@ -22,6 +22,7 @@ OUT = ROOT / "build" / "benchmark"
 KEYS = ("name", "cached", "transients", "cpu_seconds", "wall_seconds")
 EDGES = ("rise", "fall")
 GROUPS = ("Normal delay", "Balance point", "Grid", "Tables", "Constraints", "Pin capacitance", "Clear arcs")
+SEARCHES = ("setup", "hold", "recovery", "removal", "width")
 STEPS = {"td": "Normal delay", "balance": "Balance point", "grid": "Grid", "table": "Tables", "transparent": "Tables",
          "setup": "Constraints", "hold": "Constraints", "capacitance": "Pin capacitance", "clear": "Clear arcs",
          "preset": "Clear arcs", "recovery": "Clear arcs", "removal": "Clear arcs", "width": "Clear arcs"}
@@ -170,7 +171,29 @@ def tables(runs, chosen=()):
     body = [[cell, str(counts[cell]["td"]), *(str(counts[cell][edge]) for edge in EDGES)] for cell in rows]
     note = "Rise and fall count the balance and grid transients of that data edge."
     found.append(("Transients per output edge", note, ["Cell", "Normal delay", "Rise", "Fall"], body))
+
+    entries = search_counts(runs)
+    body = [[cell, str(entries[cell][0]), str(entries[cell][1]),
+             f"{entries[cell][1] / entries[cell][0]:.1f}" if entries[cell][0] else "none"] for cell in rows]
+    note = ("Each setup, hold, recovery, removal or pulse-width deck searches one entry, "
+            "a grid node or an interval centre.")
+    found.append(("Transients per constraint entry", note, ["Cell", "Entries", "Transients", "Per entry"], body))
     return found
+
+
+def search_counts(runs):
+    """Per cell, the constraint searches and their transients."""
+    found = {}
+    for run in runs:
+        counts = found.setdefault(run.cell, [0, 0])
+        if step_of(run) in SEARCHES:
+            counts[0] += 1
+            counts[1] += run.transients
+    return found
+
+
+def step_of(run):
+    return run.name[len(run.cell) + 1:].split("-")[0]
 
 
 def markdown(title, note, header, rows):

@@ -82,7 +82,7 @@ def test_report(tmp_path):
     lines = text.splitlines()
     assert lines[0] == first_line
     assert "commit abc1234 with uncommitted changes, on 6 cores, in 612 s" in lines[0]
-    assert [line.split("|")[1].strip() for line in lines if line.startswith(f"| {CLEARED}")] == [CLEARED] * 4
+    assert [line.split("|")[1].strip() for line in lines if line.startswith(f"| {CLEARED}")] == [CLEARED] * 5
     row = next(line for line in lines if line.startswith(f"| {FLOP}") and "48.7" in line)
     assert row.split("|")[-2].strip() == "48.7"
     assert "1 of the 16 runs came from the cache and add no CPU seconds" in text
@@ -113,3 +113,14 @@ def test_empty_file(tmp_path):
     path.write_text("")
     with pytest.raises(benchmark.BenchmarkError, match="holds no runs"):
         benchmark.read_runs(path, NAMES)
+
+
+def test_transients_per_constraint_entry(tmp_path):
+    print("benchmark: every setup, hold, recovery, removal and width deck is one constraint entry, and nothing else is")
+    lines = [entry(f"{FLOP}-setup-D-rise", 12, 1.0), entry(f"{FLOP}-hold-D-fall", 8, 1.0),
+             entry(f"{FLOP}-td", 2, 1.0), entry(f"{FLOP}-table", 3, 1.0)]
+    for ordered in (lines, lines[::-1]):
+        counts = benchmark.search_counts(benchmark.read_runs(write(tmp_path, ordered), NAMES))
+        assert counts[FLOP] == [2, 20]
+    body = benchmark.tables(benchmark.read_runs(write(tmp_path, lines), NAMES))[-1][3]
+    assert body == [[FLOP, "2", "20", "10.0"]]

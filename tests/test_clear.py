@@ -318,3 +318,36 @@ def test_opensta_times_the_reset_path(written, tmp_path):
                 "flop/Q_N ^": table_value(written, "Q_N", "preset", "cell_rise", 50e-12, 5e-15)}
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=0.01e-12), name
+
+
+def glitch_deck(cell, corner, peak_share, glitched):
+    """A deck whose outputs sit on their rails after a clear, with one output moved part way for 200 ps."""
+    stop = 2e-9
+    measures, test = clear.undisturbed(cell, corner, "clear", number(stop - 1e-13))
+    sources = []
+    for name in cell.outputs:
+        high = clear.forced_high(cell, name, "clear")
+        rest = corner.vdd if high else 0.0
+        moved = rest - peak_share * corner.vdd if high else peak_share * corner.vdd
+        corners = [(0, rest), (0.8e-9, rest), (0.9e-9, moved), (1.1e-9, moved), (1.2e-9, rest), (stop, rest)]
+        if name != glitched:
+            corners = [(0, rest), (stop, rest)]
+        points = " ".join(f"{number(time)} {number(level)}" for time, level in corners)
+        sources.append(f"v{decks.node(name)} {decks.node(name)} 0 pwl({points})")
+    return "\n".join([f"removal test of a partial glitch of {peak_share:.2f} of the supply",
+                      *sources, ".control", "tran 1p " + number(stop), *measures, f"let ok = {test}", "print ok",
+                      ".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("glitched", ["Q", "Q_N"])
+@pytest.mark.parametrize("peak_share, undisturbed", [(0.05, True), (0.15, False), (0.45, False)])
+def test_removal_sees_a_partial_glitch(cell, tmp_path, peak_share, undisturbed, glitched):
+    print(f"clear: {glitched} leaving its rail by {peak_share:.2f} of the supply is "
+          f"{'undisturbed' if undisturbed else 'disturbed'} for removal")
+    cell, corner = cell
+    deck = tmp_path / "glitch.sp"
+    deck.write_text(glitch_deck(cell, corner, peak_share, glitched))
+    printed = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path).stdout
+    found = [line.split("=")[1].strip() for line in printed.splitlines() if line.strip().startswith("ok =")]
+    assert len(found) == 1, printed[-2000:]
+    assert (float(found[0]) != 0) == undisturbed

@@ -192,7 +192,7 @@ def test_shared_pool_serves_every_thread(monkeypatch):
     print("runner: two threads inside one shared pool get their own results, in order, from the same workers")
     monkeypatch.setenv(runner.WORKERS, "2")
     with runner.shared_pool() as pool, concurrent.futures.ThreadPoolExecutor(2) as threads:
-        workers = set(pool._processes)
+        workers = set(pool.processes)
         calls = [threads.submit(runner.parallel, worker_pid, [(at,) for at in range(start, start + 6)], f"thread {start}")
                  for start in (0, 100)]
         found = [call.result() for call in calls]
@@ -207,6 +207,60 @@ def test_shared_pool_failure_leaves_the_pool_serving(monkeypatch):
         with pytest.raises(RuntimeError, match="planned failure"):
             runner.parallel(fail_at, [(at,) for at in range(12)], "failing call")
         assert runner.parallel(fail_at, [(0,), (1,)], "next call") == [0, 1]
+
+
+def square_or_die(value):
+    if value == "die":
+        os.kill(os.getpid(), signal.SIGKILL)
+    time.sleep(0.1)
+    return value * value
+
+
+def test_killed_worker_fails_only_its_own_call(monkeypatch):
+    print("runner: a worker killed by SIGKILL fails its own call, and the other thread's jobs finish on a new pool")
+    monkeypatch.setenv(runner.WORKERS, "2")
+    with runner.shared_pool() as pool:
+        with concurrent.futures.ThreadPoolExecutor(2) as threads:
+            victim = threads.submit(runner.parallel, square_or_die, [(2,), ("die",), (3,)], "cell A pin capacitance")
+            survivor = threads.submit(runner.parallel, square_or_die, [(at,) for at in range(12)], "cell B edges")
+            with pytest.raises(runner.SimulationError) as failure:
+                victim.result()
+            assert survivor.result() == [at * at for at in range(12)]
+
+        # Check that the new workers outlive the threads that replaced the pool
+        assert runner.parallel(square_or_die, [(5,), (6,)], "after the threads") == [25, 36]
+        assert pool.replaced == 1
+    message = str(failure.value)
+    print(f"  {message}")
+    assert "\n" not in message
+    assert message.startswith("cell A pin capacitance: job 2 of 3 (die)") and "SIGKILL" in message
+
+
+def test_killed_worker_fails_a_plain_parallel_call(monkeypatch):
+    print("runner: a worker killed by SIGKILL fails a parallel call that has a pool of its own")
+    monkeypatch.setenv(runner.WORKERS, "2")
+    with pytest.raises(runner.SimulationError, match=r"^plain call: job 2 of 3 \(die\) .*SIGKILL"):
+        runner.parallel(square_or_die, [(2,), ("die",), (4,)], "plain call")
+    assert runner.parallel(square_or_die, [(2,), (4,)], "next call") == [4, 16]
+
+
+def test_pool_replacements_are_limited(monkeypatch):
+    print(f"runner: after {runner.REPLACEMENTS} replacements the next broken pool fails every remaining call")
+    monkeypatch.setenv(runner.WORKERS, "1")
+    calls = runner.REPLACEMENTS + 2
+    with runner.shared_pool() as pool, concurrent.futures.ThreadPoolExecutor(calls) as threads:
+        futures = [threads.submit(runner.parallel, square_or_die, [("die",)], f"call {at}") for at in range(calls)]
+        messages = []
+        for future in futures:
+            with pytest.raises(runner.SimulationError) as failure:
+                future.result()
+            messages.append(str(failure.value))
+        with pytest.raises(runner.SimulationError, match="given up"):
+            runner.parallel(square_or_die, [(2,)], "late call")
+    print("\n".join(f"  {message}" for message in messages))
+    assert pool.replaced == runner.REPLACEMENTS + 1
+    assert sum("SIGKILL" in message and "given up" not in message for message in messages) == runner.REPLACEMENTS
+    assert sum(message.startswith(f"the worker pool broke {runner.REPLACEMENTS + 1} times") for message in messages) == 2
 
 
 def test_run_records_transients_and_cache(tmp_path, monkeypatch):
