@@ -72,6 +72,20 @@ def allowed(value, percent, picoseconds):
     return max(percent / 100 * abs(value), picoseconds * 1e-12)
 
 
+def accepted(stated, percent, picoseconds):
+    """The searched values that a stated value lies within the bound of, as a bracket.
+
+    The bound is a share of the searched value, not of the stated one, so the bracket is not centred on it.
+    """
+    share, floor = percent / 100, picoseconds * 1e-12
+    low, high = stated - floor, stated + floor
+    if stated > 0:
+        low, high = min(low, stated / (1 + share)), max(high, stated / (1 - share))
+    elif stated < 0:
+        low, high = min(low, stated / (1 - share)), max(high, stated / (1 + share))
+    return Bracket((low + high) / 2, (high - low) / 2)
+
+
 def run_search(search, arguments, bracket):
     """One constraint search in a worker (setup or hold, recovery or removal, or a pulse width): value and bracket width."""
     if search == "constraint":
@@ -136,9 +150,9 @@ def fill(tables, what, percent, picoseconds):
 
 
 def screen(table, state, point, percent, picoseconds):
-    """A bracket of the whole bound around the grid's own interpolation, as a screen where the table has one state."""
-    centre = table.lookup(point, table.basis, state)
-    return Bracket(centre, allowed(centre, percent, picoseconds), screen=len(table.states) == 1)
+    """The values that the grid's own interpolation accepts, as a screen where the table has one state."""
+    found = accepted(table.lookup(point, table.basis, state), percent, picoseconds)
+    return Bracket(found.centre, found.half_width, screen=len(table.states) == 1)
 
 
 def centre_misses(table, percent, picoseconds):
@@ -257,16 +271,23 @@ def cell_tables(cell, corner, tolerance=decks.PRODUCTION, slews=nldm.CONSTRAINT_
 
 # Points off the grid
 
-def off_grid(axes):
-    """Points of the own check: 30 % into the first interval and 70 % into the last, on every axis.
+def off_grid(axes, start=nldm.CONSTRAINT_SLEWS):
+    """Points of the own check: on every axis, 30 % into the first interval of the starting index and 70 % into the
+    last interval of the written one.
 
-    Neither share can be the centre of an interval of any refinement round, whose centres halve intervals.
+    The first stays where the starting index was coarsest whatever the refinement added, and neither share can be the
+    centre of an interval of any refinement round, whose centres halve intervals.
     """
     positions = []
     for axis in axes:
         if len(axis) < 2:
             raise TableError(f"an index of {len(axis)} point has no interval to check")
-        positions.append([axis[0] + OFF_GRID[0] * (axis[1] - axis[0]), axis[-2] + OFF_GRID[1] * (axis[-1] - axis[-2])])
+        first = start[0] + OFF_GRID[0] * (start[1] - start[0])
+        last = axis[-2] + OFF_GRID[1] * (axis[-1] - axis[-2])
+        if not axis[0] < first < axis[-1] or first in axis:
+            raise TableError(f"the index {[value * 1e12 for value in axis]} ps does not hold {first * 1e12:.4g} ps "
+                             f"between two of its points")
+        positions.append(sorted({first, last}))
     return list(itertools.product(*positions))
 
 
@@ -361,8 +382,7 @@ def check_searches(checked, what, table_limits=None):
     wanted = []
     for item in checked:
         for point in item.points:
-            centre = item.stated(point)
-            wanted += [(item, state, point, Bracket(centre, allowed(centre, percent, picoseconds)))
+            wanted += [(item, state, point, accepted(item.stated(point), percent, picoseconds))
                        for state in item.table.states]
     jobs = [(item.table.search, item.table.arguments(state, point), bracket) for item, state, point, bracket in wanted]
     results = runner.parallel(_guarded, jobs, what)

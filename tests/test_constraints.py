@@ -125,27 +125,52 @@ def fraction(value, axis):
 
 
 @pytest.mark.parametrize("axes", [[SLEWS, SLEWS], [[10e-12, 255e-12, 500e-12, 1500e-12], [10e-12, 500e-12, 1000e-12, 1500e-12]],
-                                  [[10e-12, 132.5e-12, 255e-12, 500e-12, 1500e-12], SLEWS]])
+                                  [[10e-12, 132.5e-12, 255e-12, 500e-12, 1000e-12, 1250e-12, 1500e-12], SLEWS]])
 def test_off_grid_points(axes):
-    print(f"constraints: the check's points lie off both axes, in the first and last intervals, on no centre")
+    print("constraints: the check's points lie off both axes, at 157 ps and in the last interval, on no centre of any round")
     points = constraints.off_grid(axes)
     assert len(points) == 4
-    for point in points:
-        for value, axis in zip(point, axes):
-            assert value not in axis and axis[0] < value < axis[-1]
-            assert fraction(value, axis) in (pytest.approx(0.3), pytest.approx(0.7))
     for axis_number, axis in enumerate(axes):
-        values = {point[axis_number] for point in points}
-        assert any(axis[-2] < value < axis[-1] for value in values)
-        assert any(axis[0] < value < axis[1] for value in values)
-        centres = {(low + high) / 2 for low, high in zip(axis, axis[1:])}
-        assert not values & centres
+        values = sorted({point[axis_number] for point in points})
+        assert values[0] == pytest.approx(157e-12)
+        assert axis[-2] < values[1] < axis[-1] and fraction(values[1], axis) == pytest.approx(0.7)
+        for value in values:
+            assert value not in axis and axis[0] < value < axis[-1]
+
+        # Check against every centre that halving the starting intervals five times could make
+        for low, high in zip(SLEWS, SLEWS[1:]):
+            centres = {low + (high - low) * step / 2 ** 6 for step in range(1, 2 ** 6)}
+            assert not any(abs(value - centre) < 1e-18 for value in values for centre in centres)
 
 
 def test_off_grid_of_one_point_axis_fails():
     print("constraints: an index of one point has no interval, so the check refuses it")
     with pytest.raises(nldm.TableError, match="no interval"):
         constraints.off_grid([[10e-12]])
+
+
+def test_off_grid_outside_the_index_fails():
+    print("constraints: an index that does not span 157 ps has no fixed point to check, so the check refuses it")
+    with pytest.raises(nldm.TableError, match="does not hold"):
+        constraints.off_grid([[200e-12, 500e-12, 1500e-12]])
+
+
+@pytest.mark.parametrize("stated", [200 * PS, -200 * PS, 12 * PS, -12 * PS, 0.0])
+def test_accepted_values_by_hand(stated):
+    print(f"constraints: the values a stated {stated / PS:g} ps accepts, with 5 % of the searched value or 2 ps")
+    found = constraints.accepted(stated, 5, 2)
+    low, high = found.centre - found.half_width, found.centre + found.half_width
+    if abs(stated) > 100 * PS:
+        by_hand = sorted([stated / 1.05, stated / 0.95])
+    else:
+        by_hand = [stated - 2 * PS, stated + 2 * PS]
+    assert (low, high) == (pytest.approx(by_hand[0], abs=1e-18), pytest.approx(by_hand[1], abs=1e-18))
+
+    # Check that each end lies exactly at the bound of its own value, and a hair beyond fails
+    for end in (low, high):
+        assert abs(stated - end) / constraints.allowed(end, 5, 2) == pytest.approx(1)
+        beyond = end + (end - stated) * 1e-3
+        assert abs(stated - beyond) / constraints.allowed(beyond, 5, 2) > 1
 
 
 def test_stated_value_off_the_grid_by_hand():
