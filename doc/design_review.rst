@@ -291,8 +291,8 @@ The direct method, tables and Liberty groups were extended to sky130_fd_sc_hd__d
    * - 34
      - One worker's death breaks the shared pool, and every cell then fails.
      - low
-     - Kept. A broken pool is a failure of the whole run, which exits 1 with every cell named. The CPU seconds of each run are taken inside its worker, which runs one deck at a time.
-     - tests/test_runner.py, shared pool tests
+     - First kept, then fixed with the constraint tables. Each worker notes the job it starts, and when a worker is killed by a signal the pool is replaced, that job fails with one line naming its step and the signal, and every other job lost with the pool runs again. The command exits 1 and the other cells go on. After three replacements the remaining jobs are given up. The CPU seconds of each run are taken inside its worker, which runs one deck at a time.
+     - tests/test_runner.py, a worker killed by SIGKILL in a shared pool and in a plain one, and the limit on replacements
    * - 35
      - td and s0 of a latch could come from different gate histories.
      - low
@@ -421,3 +421,101 @@ The plan's section Mapping and timed paths was built as written, and one planted
      - low
      - Already not so. The deck loads the output port with the same D pin capacitance that OpenSTA gets.
      - tests/test_mapping.py, playback deck
+
+Review of the constraint tables
+-------------------------------
+
+A held-out search of the first committed constraint tables, at 33 points between the nodes of 11 tables, missed max(5 %, 2 ps) at 13 points, by up to 4.1 times the bound, and 5 of the misses were optimistic. The grid nodes were reproduced within 0.04 ps, so the error was interpolation on a 3 by 3 index that was never refined. The plan's review (finding 40 of the plan's design review) had found that refining and checking every table on every cell would not fit the CI time. Both were worked with the code of this change, and the work itself found the last four rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 58
+     - The held-out search above. On sky130_fd_sc_hd__dfxtp_1 the committed setup table, data rising, gave 80.49 ps at 157 ps clock and data slews where ngspice gives 73.52 ps.
+     - high
+     - Every constraint table (setup, hold, recovery, removal, pulse width) is refined like the delay tables, an axis gaining a midpoint wherever an interval centre misses max(5 %, 2 ps), for up to five rounds, and a table that still misses leaves its cell out. `asyncsettle check` searches every table again at points 30 % into the first and 70 % into the last interval of each axis, which no refinement round uses, against max(5 %, 2 ps), and a miss leaves the cell out of lib/.
+     - tests/test_constraints.py, refinement on bilinear, bending and stepped tables and the check's points and bound; tests/test_constraint_runs.py, one off-grid setup against a separate bench at tight tolerances; reports/constraints.csv
+   * - 59
+     - Finding 40 of the plan's design review: refinement and the off-grid check on every cell would add 17 to 43 minutes of CPU on two cores to CI.
+     - high
+     - The two sky130hd fault builds take their tables from lib/ (--attributes-only). CI refines only dfxtp_1's tables, in its complete rebuild, and checks off the grid every table of dfxtp_1 and one table of each other committed cell, a list in .ci/run and the user guide. Each search starts from the value its neighbours predict and stops at 0.1 ps, and interval centres are screened, so an entry of dfxtp_1 costs 7.5 transients where a full bisection cost 19.
+     - doc/user_guide.md, CI time and Benchmark
+   * - 60
+     - Three refinement rounds, the delay tables' count, did not make dfxtp_1's tables hold. Setup and hold, data falling, still missed at a data slew of 40.6 ps by 1.98 and 1.11 times the bound, because the constraint bends along the clock slew where it crosses zero and the 2 ps floor is then the bound.
+     - medium
+     - Constraint tables get five rounds. dfxtp_1's setup table, data falling, needed all five and ends 8 by 10.
+     - reports/constraints.csv; tests/test_constraints.py, a table that keeps missing is refused after the last round
+   * - 61
+     - A setup or hold run lasted up to 25 ns, most of it idle. The setting cycle ran at the table's clock slew, the normal run's data led by 1 ns plus two data ramps and a clock ramp, and the window lasted 3 ns past the clock ramp.
+     - medium
+     - The setting cycle runs at 50 ps, a setup search's normal run has its data ramp end 1 ns before the clock ramp starts, as do recovery and removal, and the window ends 1.5 ns after a clock ramp and half a data ramp. The window change left 16 entries of dfxtp_1 and 16 of dlxtp_1 unchanged to the last digit.
+     - tests/test_constraint_runs.py, the search from a bracket against the whole range for each kind
+   * - 62
+     - With the shorter lead, a hold search's lowest trial could not end its data pulse before the clock edge on a slow data ramp, so both bracket ends stored the new level and the search failed.
+     - medium
+     - A hold search keeps the longer lead, one clock ramp and two data ramps beyond 1 ns.
+     - the complete rebuild of dfxtp_1 in CI
+   * - 63
+     - A removal threshold moved to 90 % of the supply passed every test, because the probed entries swing rail to rail when removal fails.
+     - medium
+     - The removal test takes its measures and test from one function, and a deck with an output moved part way tests it.
+     - tests/test_clear.py, a glitch of 5 %, 15 % and 45 % of the supply on Q and on Q_N
+
+One fresh review then saw only the issue and the user guide's sections on the constraint searches, the refinement and the off-grid check, by reading, and ran nothing. Its findings were worked against the built code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 64
+     - The sections named no dead-worker handling, no removal test, no pending row for a table that never converges, no run in the report, no gate wording and no round count in the locked limits.
+     - high
+     - Partly taken, the rest already built. A killed worker and the removal threshold have their own rows (34, 63). A table that never converges fails its cell's characterisation with its worst miss, as every method failure does. The report's first line names its command, date and commit. A miss fails `asyncsettle check`, and with it CI, whatever signoff/pending holds. The round count stays in the code, because the locked limits have no key for it.
+     - tests/test_runner.py; tests/test_clear.py; .ci/run
+   * - 65
+     - The fault builds would refine dfxtp_1 twice more, CI had no time estimate, and a newly published cell could be missing from CI's list.
+     - high
+     - Taken. Both fault builds take their tables from lib/, the two-core CI time is measured, and a test fails when a committed cell has no entry in CI's list.
+     - tests/test_constraints.py, CI list; doc/user_guide.md, CI time
+   * - 66
+     - Corners search the whole range, so an unrefined table averages 12 to 15 transients an entry, and the counts before and after may differ in what they count.
+     - high
+     - Partly taken. Both counts include the normal run. Screen results of unsplit intervals are kept, as they were. Seeding the corners from the committed table was not taken, because a rebuild would then depend on the file it is compared with.
+     - doc/user_guide.md, Benchmark
+   * - 67
+     - A negative constraint would get a bound of 2 ps, because 5 % of a negative value is negative.
+     - medium
+     - Already not so. The share is taken of the magnitude.
+     - tests/test_constraints.py, accepted values of a negative constraint by hand
+   * - 68
+     - Points set 30 % and 70 % into the written index move towards the nodes where refinement went and leave the middle unchecked, and a table of one node would pass unchecked.
+     - medium
+     - Taken in part. The first point on each axis is fixed at 157 ps, 30 % into the starting index's first interval, and the second stays 70 % into the written last interval, so the last interval is still covered. Interior intervals are not checked, to keep four points a table in CI. An index of one point fails the check.
+     - tests/test_constraints.py, off-grid points on refined indices and a one-point index
+   * - 69
+     - A kink near one end of an interval can leave its centre within the bound and its off-grid point beyond it, so refinement stops and the check then drops the cell.
+     - medium
+     - Not taken. The bounds are the specification's, and the check fails such a table, so a wrong table is never published.
+     - reports/constraints.csv
+   * - 70
+     - A screen of the whole bound around the interpolated value judges 5 % of that value, while the check takes 5 % of the searched one.
+     - low
+     - Taken. Screens and the check's first brackets span exactly the searched values that the bound accepts, [t / 1.05, t / 0.95] or t plus and minus 2 ps, whichever is wider.
+     - tests/test_constraints.py, accepted values by hand
+   * - 71
+     - A search whose widened bracket still has agreeing ends could return one of them as the constraint.
+     - low
+     - Already not so. The loop marks such a search failed, and its entry fails with both outcomes.
+     - tests/test_constraints.py, searches beyond their range
+

@@ -379,3 +379,29 @@ def test_search_without_a_record_fails(tmp_path):
     print("constraints: a log without the search's record fails")
     with pytest.raises(nldm.TableError, match="printed no result"):
         nldm.bisected("no record here\n", "toy")
+
+
+def ci_tables():
+    """The cells and tables that .ci/run checks off their grids, from its tables= lines."""
+    import re
+    text = (checks.ROOT / ".ci" / "run").read_text()
+    items = []
+    for line in re.findall(r'^tables="(.*)"$', text, re.M):
+        items += [item for item in line.replace("$tables", "").split(",") if item]
+    return checks.constraint_choice(",".join(items))
+
+
+def test_ci_checks_a_table_of_every_committed_cell():
+    print("constraints: .ci/run checks every table of dfxtp_1 and a named table of every other committed cell")
+    chosen = ci_tables()
+    committed = {path.stem.rpartition("__")[0]: path for path in (checks.ROOT / "lib").rglob("*.lib")}
+    assert set(chosen) == set(committed)
+    assert chosen["sky130_fd_sc_hd__dfxtp_1"] is None
+    from asyncsettle import cells
+    for name, tables in chosen.items():
+        if tables is None:
+            continue
+        cell = cells.load(name)
+        found, problems = constraints.to_check(cell, cell.kit.corner(next(iter(cell.kit.corners))),
+                                               liberty.read(committed[name])["arcs"], tables)
+        assert not problems and len(found) == len(tables) == 1

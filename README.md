@@ -15,7 +15,7 @@ Every number comes from the project's own ngspice runs on the C-extracted layout
 | sg13g2_dlhq_1 | ihp-sg13g2 | typ, 1.2 V, 25 C | latch, open while GATE is high | none, it missed the convergence check |
 | sg13g2_sdfbbp_1 | ihp-sg13g2 | typ, 1.2 V, 25 C | scan flip-flop with set and clear | none, it missed the Tw check |
 
-The cells with a clear or preset pin carry its arcs, recovery, removal and pulse width. A cell that misses a check is left out of lib/ and stands in signoff/pending with its measured error, and reports/metastability.csv keeps its figures.
+The cells with a clear or preset pin carry its arcs, recovery, removal and pulse width. Every constraint table is refined until its interval centres agree with bilinear interpolation within 5 % or 2 ps, and the own check searches it again at points off its grid. A cell that misses a check is left out of lib/ and stands in signoff/pending with its measured error, and reports/metastability.csv keeps its figures.
 
 ## Two commands
 
@@ -23,7 +23,7 @@ On a fresh machine of this kind (ngspice, OpenSTA, Yosys, Magic, Netgen, the kit
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python environment, extracts the netlists, characterises the six cells side by side on every core into build/lib, checks them, publishes those that pass into lib/ and writes reports/metastability.csv, then maps, times and plays back a two-cell design with every library in lib/ and writes reports/timed_paths.csv |
+| `make` | installs the Python environment, extracts the netlists, characterises the six cells side by side on every core into build/lib, checks them, publishes those that pass into lib/ and writes reports/metastability.csv and reports/constraints.csv, then maps, times and plays back a two-cell design with every library in lib/ and writes reports/timed_paths.csv |
 | `make test` | installs the Python environment, extracts the netlists and runs `build/venv/bin/python -m pytest -q tests` |
 
 On a clean clone of commit fe39a38, `scripts/benchmark.py` characterised the six cells from an empty cache in 4962 s (83 min) on four cores (`taskset -c 4-7`), that is 19630 CPU seconds, and the check step of the `make` that wrote the committed libraries took 1051 s, most of it in the tight reruns of the two SG13G2 edges. While sg13g2_dlhq_1 and sg13g2_sdfbbp_1 miss their checks, `make` publishes the four cells that pass, times them, and then exits with status 1, naming the two misses and the rows they keep in signoff/pending. Simulation logs are cached under build/cache, so a second `make` with unchanged decks takes its results from the cache and took 5 s. To force fresh simulations, remove build/cache, or give `--fresh` to `asyncsettle characterise` and `asyncsettle check`.

@@ -118,10 +118,22 @@ The sweep's figures are compared with the direct method's in reports/sweep.md. D
 | Input pin capacitance | charge drawn by a ramp into the pin, over the swing, rise and fall |
 | CLK-to-Q (GATE-to-Q) delay and transition, rise and fall | own runs on the kit's index for that arc, with points added where a simulated cell centre misses bilinear interpolation by 5 % or 2 ps |
 | D-to-Q delay and transition of a latch | own runs on the kit's index for that arc, refined the same way |
-| Setup and hold, rise and fall | own runs on a 3 by 3 index of clock and data slews (10, 500, 1500 ps) |
+| Setup and hold, rise and fall | own runs on an index of clock and data slews that starts at 10, 500 and 1500 ps and gains points where a searched interval centre misses bilinear interpolation by 5 % or 2 ps |
 | Metastability attributes | the direct method, as cell-level user attributes declared with define() |
 
-The setup or hold time of a flip-flop is the data offset at which clock-to-Q pushes out 10 % over its normal value, or the cell fails to store, found by 16 bisection steps in one control loop after both bracket ends are run.
+The setup or hold time of a flip-flop is the least data offset at which the cell stores the new level with clock-to-Q at most 10 % over its normal value, the clock-to-Q of a run whose data leads by more. A setup run's data ramp then ends 1 ns before the clock ramp starts, and a hold run's leads by 1 ns plus two data ramps and a clock ramp, so that its data pulse can still end a whole ramp before the clock edge on the slowest data ramp.
+
+### Constraint searches and refinement
+
+Each entry is searched in one ngspice control loop. The loop runs the normal delay, then both ends of a first bracket. Where the ends agree, it moves the bracket past the end that agrees with the other and doubles it, up to eight times and never beyond the whole range of the search (for setup, from the data 301 ps and two half ramps after the clock edge to the normal run's lead). It then bisects until the bracket is 0.1 ps wide and takes its midpoint. The four corners of a new table search the whole range. Every other entry starts from a bracket half the bound wide on each side, centred on the value the table's known nodes predict, to which a node added by refinement adds what the neighbouring interval centres missed by.
+
+A table is refined in rounds. Every interval centre is screened with a bracket of the whole bound around the table's own interpolation, and a screen whose first bracket holds stops after its two ends, because the centre then lies within the bound. A centre that misses is searched to 0.1 ps, and its axis gains the interval's midpoint by the delay tables' rule. A table of several side states (the scan inputs, the four pulse-width states) searches its centres in full, because its entry is the largest state. A table that still misses after five rounds leaves its cell out of lib/.
+
+| Bench | Setting |
+|---|---|
+| setting cycle that stores the old level | clock at 50 ps slew, whatever the table's clock slew |
+| window after the decision edge | a clock ramp, half a data ramp and 1.5 ns |
+| maximum step and tolerances | those of the tables (just under 5 ps, reltol 1e-4) |
 
 | Attribute (per edge, _rise or _fall) | Meaning | Unit |
 |---|---|---|
@@ -191,9 +203,9 @@ sky130_fd_sc_hd__dfrtp_4 and sg13g2_dfrbp_1 have an active-low clear, RESET_B. s
 | RESET_B to Q_N | Q_N, RESET_B | preset, negative_unate | cell_rise, rise_transition | the same index |
 | SET_B to Q | Q, SET_B | preset, negative_unate | cell_rise, rise_transition | the same index |
 | SET_B to Q_N | Q_N, SET_B | clear, positive_unate | cell_fall, fall_transition | the same index |
-| recovery | RESET_B or SET_B, CLK | recovery_rising | rise_constraint | CLK slew by the pin's slew (10, 500, 1500 ps) |
-| removal | RESET_B or SET_B, CLK | removal_rising | rise_constraint | the same index |
-| pulse width | RESET_B or SET_B, itself | min_pulse_width | fall_constraint | the pin's slew (10, 500, 1500 ps) |
+| recovery | RESET_B or SET_B, CLK | recovery_rising | rise_constraint | CLK slew by the pin's slew, from 10, 500 and 1500 ps, refined |
+| removal | RESET_B or SET_B, CLK | removal_rising | rise_constraint | the same, refined on its own |
+| pulse width | RESET_B or SET_B, itself | min_pulse_width | fall_constraint | the pin's slew, from 10, 500 and 1500 ps, refined |
 
 | Bench | Sequence | Result |
 |---|---|---|
@@ -204,7 +216,7 @@ sky130_fd_sc_hd__dfrtp_4 and sg13g2_dfrbp_1 have an active-low clear, RESET_B. s
 
 The other asynchronous pin and the scan inputs stay at their held levels in every one of these benches. With both SET_B and RESET_B low, sg13g2_sdfbbp_1 holds Q high and Q_N low whatever CLK and D do, so its ff group writes clear_preset_var1 H and clear_preset_var2 L. The kit's library also has non-sequential checks between SET_B and RESET_B, which are not written.
 
-A pulse shorter than its ramps becomes a triangle whose sides are the two ramps. Its apex is cut 0.1 ps short on each side to keep the source's time points apart. Each search runs 16 bisection steps in one control loop after both bracket ends.
+A pulse shorter than its ramps becomes a triangle whose sides are the two ramps. Its apex is cut 0.1 ps short on each side to keep the source's time points apart. Recovery, removal and pulse width are searched and refined like setup and hold.
 
 ## Results
 
@@ -267,7 +279,7 @@ The cells behave unlike the plan's model in four ways.
 
 sky130_fd_sc_hd__dfrtp_4 resolves more slowly than dfxtp_1 (tau 7 % and 15 % higher), with a wider window, and the late side of every flip-flop edge is its capture side. Against the libraries made at a 5 ps step and reltol 1e-4 (commit 0b5b925), the two flip-flops committed before moved by at most 0.21 ps in s0, 0.2 % in tau and 1.9 % in Tw.
 
-The clear and preset pins, from the same run, at the fastest slews (10 ps for constraints, 18.6 ps and 1 fF or the kit's smallest index for arcs):
+The clear and preset pins at the fastest slews (10 ps for constraints, 18.6 ps and 1 fF or the kit's smallest index for arcs). The figures of dfrtp_4 and dfrbp_1 come from the libraries of the constraint run below, and those of sdfbbp_1 from the run at fe39a38:
 
 | Figure | sky130_fd_sc_hd__dfrtp_4 | sg13g2_dfrbp_1 | sg13g2_sdfbbp_1 (not published) |
 |---|---|---|---|
@@ -275,7 +287,7 @@ The clear and preset pins, from the same run, at the fastest slews (10 ps for co
 | RESET_B falling to Q_N rising | none | 208.1 ps | 149.2 ps |
 | SET_B falling to Q rising | none | none | 110.6 ps |
 | SET_B falling to Q_N falling | none | none | 77.6 ps |
-| RESET_B recovery, removal | -209.1 ps, 275.4 ps | 170.8 ps, -116.2 ps | 68.8 ps, -31.4 ps |
+| RESET_B recovery, removal | -209.1 ps, 275.5 ps | 170.9 ps, -116.2 ps | 68.8 ps, -31.4 ps |
 | SET_B recovery, removal | none | none | 28.1 ps, 40.8 ps |
 | pulse width of RESET_B low (10, 500, 1500 ps slew) | 336.9, 762.8, 1432.5 ps | 114.8, 453.4, 741.4 ps | 145.9, 342.1, 538.8 ps |
 | pulse width of SET_B low | none | none | 87.7, 334.4, 512.4 ps |
@@ -290,6 +302,39 @@ On sky130_fd_sc_hd__dfrtp_4 a release of RESET_B up to 209 ps after the clock ed
 | items of the arcs check, all passed | 58 | 34 |
 
 The constraint figures differ from the kits' because the definitions differ. This project takes the 10 % push-out of clock-to-Q (a latch's D-to-Q, or for removal and a latch's hold a 10 % excursion from the rail), and the sign-off checks that the cell works at each setup, hold, recovery, removal and pulse width and is disturbed 30 % short of it. Before they were left out, sg13g2_dlhq_1 and sg13g2_sdfbbp_1 passed the sign-off's logic, liberty, arcs and reference checks in a run of this change with their libraries in place, and the sg13g2 arcs check then held 112 items.
+
+### Constraint tables
+
+These tables come from `asyncsettle characterise` of the four published cells at commit 44742b2 on 2026-12-21, with the direct method and the delay tables taken from the cache, and from `asyncsettle check build/lib/*/*.lib` with the convergence reruns of `make`, `--constraints` naming the four cells, `--publish lib` and `--constraint-report reports/constraints.csv`. The characterisation took 1922 s on eight cores and 14,970 CPU seconds, nearly all of it in the constraint searches. sg13g2_dlhq_1 and sg13g2_sdfbbp_1 were not characterised again, so their libraries in build/lib keep their 3 by 3 constraint tables and were not searched off the grid. They stay out of lib/ on their metastability misses.
+
+| Cell | Table | Index | Rounds to hold | Worst share off the grid |
+|---|---|---|---|---|
+| sg13g2_dfrbp_1 | D/CLK/hold_rising/fall_constraint | 7 by 7 | 3 | 0.42 |
+| sg13g2_dfrbp_1 | D/CLK/hold_rising/rise_constraint | 10 by 11 | 4 | 0.36 |
+| sg13g2_dfrbp_1 | D/CLK/setup_rising/fall_constraint | 8 by 7 | 4 | 0.13 |
+| sg13g2_dfrbp_1 | D/CLK/setup_rising/rise_constraint | 6 by 6 | 3 | 0.55 |
+| sg13g2_dfrbp_1 | RESET_B/CLK/recovery_rising/rise_constraint | 5 by 5 | 2 | 0.57 |
+| sg13g2_dfrbp_1 | RESET_B/CLK/removal_rising/rise_constraint | 6 by 5 | 3 | 0.46 |
+| sg13g2_dfrbp_1 | RESET_B/RESET_B/min_pulse_width/fall_constraint | 4 | 1 | 0.63 |
+| sky130_fd_sc_hd__dfrtp_4 | D/CLK/hold_rising/fall_constraint | 8 by 9 | 4 | 0.61 |
+| sky130_fd_sc_hd__dfrtp_4 | D/CLK/hold_rising/rise_constraint | 6 by 7 | 2 | 0.14 |
+| sky130_fd_sc_hd__dfrtp_4 | D/CLK/setup_rising/fall_constraint | 8 by 9 | 5 | 0.64 |
+| sky130_fd_sc_hd__dfrtp_4 | D/CLK/setup_rising/rise_constraint | 7 by 7 | 3 | 0.17 |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B/CLK/recovery_rising/rise_constraint | 10 by 10 | 4 | 0.30 |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B/CLK/removal_rising/rise_constraint | 3 by 3 | 0 | 0.67 |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B/RESET_B/min_pulse_width/fall_constraint | 3 | 0 | 0.80 |
+| sky130_fd_sc_hd__dfxtp_1 | D/CLK/hold_rising/fall_constraint | 8 by 9 | 4 | 0.59 |
+| sky130_fd_sc_hd__dfxtp_1 | D/CLK/hold_rising/rise_constraint | 6 by 6 | 2 | 0.13 |
+| sky130_fd_sc_hd__dfxtp_1 | D/CLK/setup_rising/fall_constraint | 8 by 9 | 5 | 0.64 |
+| sky130_fd_sc_hd__dfxtp_1 | D/CLK/setup_rising/rise_constraint | 7 by 7 | 3 | 0.11 |
+| sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling/fall_constraint | 7 by 7 | 3 | 0.42 |
+| sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling/rise_constraint | 8 by 8 | 4 | 0.70 |
+| sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling/fall_constraint | 6 by 6 | 2 | 0.23 |
+| sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling/rise_constraint | 6 by 6 | 2 | 0.73 |
+
+Every table holds at its interval centres and off its grid. Of the 22 tables, 2 kept their starting index (sky130_fd_sc_hd__dfrtp_4's removal and pulse width), 2 needed all five rounds (setup, data falling, of both sky130 flip-flops), and the largest is 10 by 11 (sg13g2_dfrbp_1 hold, data rising). The worst off-grid point lies at 0.80 of its bound (sky130_fd_sc_hd__dfrtp_4 pulse width). The attributes, pin capacitances and delay tables of the four libraries are unchanged to the last digit.
+
+The same check on the library committed before this change failed at once. Searched off the grid, its dfxtp_1 setup table, data rising, gave 22.01 ps at 1200 ps clock slew and 157 ps data slew where ngspice gives 31.48 ps, 4.73 times the bound.
 
 ### The sweep against the direct method
 
@@ -307,7 +352,7 @@ On the latches the histogram agrees with the direct method from either start, an
 
 | Command | Result |
 |---|---|
-| `make` | extracts the netlists, characterises the six cells side by side into build/lib, checks them, copies those that pass into lib/ and writes reports/metastability.csv, then runs `make paths` |
+| `make` | extracts the netlists, characterises the six cells side by side into build/lib, checks them, copies those that pass into lib/ and writes reports/metastability.csv and reports/constraints.csv, then runs `make paths` |
 | `build/venv/bin/python scripts/benchmark.py [CELL ...]` | characterises the cells afresh into build/benchmark/lib and writes build/benchmark/benchmark.md, the transients and CPU seconds of each step |
 | `make test` | builds the Python environment, extracts the netlists where they are missing, and runs the tests |
 | `asyncsettle cells` | lists the described cells with their kit and corners |
@@ -315,6 +360,7 @@ On the latches the histogram agrees with the direct method from either start, an
 | `asyncsettle characterise CELL ... --attributes-only` | runs the direct method again for every named cell and takes its tables and capacitances from its library in lib/ |
 | `asyncsettle check LIB ...` | plays the written models back in ngspice and writes build/reports/metastability.csv (`--report CSV` for another file, `--convergence CELL:EDGE,...` for the tight reruns) |
 | `asyncsettle check LIB ... --publish lib` | also copies each library that passed into lib/KIT |
+| `asyncsettle check LIB ... --constraints CELL[:TABLE],...` | searches only the named constraint tables off their grids (`all` by default, `none` for no table), and writes build/reports/constraints.csv (`--constraint-report CSV`) |
 | `make paths` | maps, times and plays back a two-cell design with every library in lib/ at both points and writes reports/timed_paths.csv |
 | `asyncsettle paths LIB ...` | maps, times and plays back a two-cell design with each library and writes build/reports/timed_paths.csv (`--report CSV`) |
 | `make study` | runs the sweep's source checks and full histograms of the six cells and writes reports/sweep.md |
@@ -323,15 +369,15 @@ On the latches the histogram agrees with the direct method from either start, an
 | `asyncsettle sweep CELL ... --sources-only` | runs the position and jitter checks only |
 | `asyncsettle --version` | prints the version |
 
-The commands run as `build/venv/bin/python -m asyncsettle` or, with build/venv/bin on PATH, as `asyncsettle`. Each option's help gives its default. Every command runs one worker a core (ASYNCSETTLE_WORKERS sets the count) and one ngspice process a deck, and prints its progress on lines led by the seconds since it started. `characterise` runs its cells side by side, one thread each, on one pool of workers, so that the jobs of every cell keep every core busy. A cell whose method fails is reported and written nowhere, the others go on, and the command exits 1.
+The commands run as `build/venv/bin/python -m asyncsettle` or, with build/venv/bin on PATH, as `asyncsettle`. Each option's help gives its default. Every command runs one worker a core (ASYNCSETTLE_WORKERS sets the count) and one ngspice process a deck, and prints its progress on lines led by the seconds since it started. `characterise` runs its cells side by side, one thread each, on one pool of workers, so that the jobs of every cell keep every core busy. A cell whose method fails is reported and written nowhere, the others go on, and the command exits 1. A worker killed by a signal (SIGKILL, the out-of-memory killer) fails only the job it was running, with one line naming the step and the signal, and the jobs lost with it run again on a new pool, up to three times in one command.
 
 Simulation logs are cached under build/cache, so a second `make` with unchanged decks takes its results from the cache and took 5 s on a clone of fe39a38. While two cells miss their checks, `make` ends with status 1 after publishing and timing the four that pass. To force fresh simulations, give `--fresh` to `characterise` or `check`, which reruns every simulation and overwrites its cache entry, or remove build/cache.
 
 | Exit status | Meaning |
 |---|---|
 | 0 | done, and every checked library passed |
-| 1 | a method failure (no switch with data 1 ns ahead, a table whose cell centres still miss), a failed ngspice run, or a check that missed, in any of the cells given, for `sweep` any position, jitter, s0 or far-cycle miss, and for `paths` any library that fails to map or time, or misses the timed-path limit |
-| 2 | a bad input (an unknown cell, corner or kit, a PDK_ROOT without the kit, a missing library for `--attributes-only`) or a missing tool (ngspice, Yosys or OpenSTA for `paths`, or `signoff` where a netlist must be extracted) |
+| 1 | a method failure (no switch with data 1 ns ahead, a table whose cell centres still miss after its last round, a constraint search whose widened bracket never holds), a failed ngspice run or killed worker, or a check that missed (a constraint table off its grid included), in any of the cells given, for `sweep` any position, jitter, s0 or far-cycle miss, and for `paths` any library that fails to map or time, or misses the timed-path limit |
+| 2 | a bad input (an unknown cell, corner or kit, a PDK_ROOT without the kit, a missing library for `--attributes-only`, a `--constraints` list with an empty item) or a missing tool (ngspice, Yosys or OpenSTA for `paths`, or `signoff` where a netlist must be extracted) |
 
 Every error is one line on standard error, and a bad input writes nothing. `check` still writes a report row for every library it was given, with the reason, when a tool is missing. Stopping a command with Ctrl-C or SIGTERM ends its workers and their ngspice runs.
 
@@ -350,6 +396,26 @@ Every playback run is read at the band, as the characterisation is, and a run st
 | Convergence | the edges given with `--convergence`, rerun at the direct method's tight tolerances: s0 within 0.1 ps and tau within 2 % |
 
 These bounds are those of spec/limits.toml. The rerun also reports Tw, which has no bound. `asyncsettle check` reruns sky130_fd_sc_hd__dlxtp_1, data rising, by default, and `make` reruns four edges: dfxtp_1 rising, dlxtp_1 rising, sg13g2_dfrbp_1 falling and sg13g2_dlhq_1 falling. The check plays back every edge on its own worker.
+
+The check also searches each constraint table of a library again, off its grid, with the searches of the characterisation. On every axis it takes the points 30 % into the first interval and 70 % into the last, so a two-axis table gets four points in the corners of its grid, and no refinement round ever searched them, because a round searches interval centres. Each point starts from a bracket of the whole bound around the table's value and ends 0.1 ps wide, and it passes where the table lies within max(5 % of the searched value, 2 ps) of it. A table that misses, or that cannot be searched, fails the check and leaves the cell out of lib/, and so does a library that lacks a table its cell needs or holds one it does not. The worst share of the bound per table goes into build/reports/constraints.csv (`--constraint-report CSV`), and `make` writes reports/constraints.csv.
+
+| Column of the constraint report | Meaning |
+|---|---|
+| table | PIN/RELATED_PIN/TIMING_TYPE/TABLE, for example D/CLK/setup_rising/rise_constraint |
+| index_1_points, index_2_points | the sizes of the written index |
+| points_checked | the points searched off the grid |
+| worst_index_1_ps, worst_index_2_ps | where the worst point lies |
+| table_ps, searched_ps | the table's value there and the searched one |
+| worst_share | abs(table - searched) / max(5 % of searched, 2 ps), at most 1 to pass |
+
+`--constraints` chooses the tables: all (the default), none, or a comma-separated list of cells and CELL:TABLE names. CI checks this fixed list on two cores:
+
+| Cell | Tables checked in CI |
+|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | every table |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B/CLK/recovery_rising/rise_constraint |
+| sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling/rise_constraint |
+| sg13g2_dfrbp_1 | RESET_B/CLK/recovery_rising/rise_constraint |
 
 ## Mapping and timed paths
 
@@ -448,6 +514,15 @@ The latch tables are measured on a bench whose gate is closed at the start and o
 | all | 1060 | 1971 | 1230 | 2389 | 1230 | 5968 |
 
 The figure to watch is the transients per output edge for tau and Tw. It is 101 on every edge (33 for the balance point and 68 for the grid, as the plan counts them), with no edge whose window had to be lengthened, and one normal-delay run for each data edge. The direct method takes 11 % of the CPU time of the six cells (2243 s). The constraints take 43 %, and sdfbbp_1's 144 searches on D, SCD and SCE alone take 29 %.
+
+With the constraint tables refined, `scripts/benchmark.py sky130_fd_sc_hd__dfxtp_1` on a clone of commit 44742b2 on 2026-12-21 (`taskset -c 2-7`, six cores) took 636 s of wall time and 2391 CPU seconds, and wrote a library identical to the committed one but for its generator line. The direct method, tables and pin capacitance ran as before.
+
+| Constraint searches of sky130_fd_sc_hd__dfxtp_1 | fe39a38, 3 by 3, full bisection | 44742b2, refined |
+|---|---|---|
+| entries searched (grid nodes and interval centres) | 36 | 471 |
+| transients | 684 | 3546 |
+| transients per entry, the normal run included | 19 | 7.5 |
+| CPU seconds | 371.2 | 1900.1 |
 
 ## CI time
 
