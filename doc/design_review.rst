@@ -439,7 +439,7 @@ A held-out search of the first committed constraint tables, at 33 points between
    * - 58
      - The held-out search above. On sky130_fd_sc_hd__dfxtp_1 the committed setup table, data rising, gave 80.49 ps at 157 ps clock and data slews where ngspice gives 73.52 ps.
      - high
-     - Every constraint table (setup, hold, recovery, removal, pulse width) is refined like the delay tables, an axis gaining a midpoint wherever an interval centre misses max(5 %, 2 ps), for up to five rounds, and a table that still misses leaves its cell out. `asyncsettle check` searches every table again at points 30 % into the first and 70 % into the last interval of each axis, which no refinement round uses, against max(5 %, 2 ps), and a miss leaves the cell out of lib/.
+     - Every constraint table (setup, hold, recovery, removal, pulse width) is refined like the delay tables, an axis gaining a midpoint wherever an interval centre misses max(5 %, 2 ps), for up to five rounds, and a table that still misses leaves its cell out. `asyncsettle check` searches every table again at two points on each axis, 157 ps (30 % into the starting index's first interval) and 70 % into the written index's last interval, which no refinement round uses, against max(5 %, 2 ps), and a miss leaves the cell out of lib/.
      - tests/test_constraints.py, refinement on bilinear, bending and stepped tables and the check's points and bound; tests/test_constraint_runs.py, one off-grid setup against a separate bench at tight tolerances; reports/constraints.csv
    * - 59
      - Finding 40 of the plan's design review: refinement and the off-grid check on every cell would add 17 to 43 minutes of CPU on two cores to CI.

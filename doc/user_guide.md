@@ -123,18 +123,6 @@ The sweep's figures are compared with the direct method's in reports/sweep.md. D
 
 The setup or hold time of a flip-flop is the least data offset at which the cell stores the new level with clock-to-Q at most 10 % over its normal value, the clock-to-Q of a run whose data leads by more. A setup run's data ramp then ends 1 ns before the clock ramp starts, and a hold run's leads by 1 ns plus two data ramps and a clock ramp, so that its data pulse can still end a whole ramp before the clock edge on the slowest data ramp.
 
-### Constraint searches and refinement
-
-Each entry is searched in one ngspice control loop. The loop runs the normal delay, then both ends of a first bracket. Where the ends agree, it moves the bracket past the end that agrees with the other and doubles it, up to eight times and never beyond the whole range of the search (for setup, from the data 301 ps and two half ramps after the clock edge to the normal run's lead). It then bisects until the bracket is 0.1 ps wide and takes its midpoint. The four corners of a new table search the whole range. Every other entry starts from a bracket half the bound wide on each side, centred on the value the table's known nodes predict, to which a node added by refinement adds what the neighbouring interval centres missed by.
-
-A table is refined in rounds. Every interval centre is screened with a bracket of the whole bound around the table's own interpolation, and a screen whose first bracket holds stops after its two ends, because the centre then lies within the bound. A centre that misses is searched to 0.1 ps, and its axis gains the interval's midpoint by the delay tables' rule. A table of several side states (the scan inputs, the four pulse-width states) searches its centres in full, because its entry is the largest state. A table that still misses after five rounds leaves its cell out of lib/.
-
-| Bench | Setting |
-|---|---|
-| setting cycle that stores the old level | clock at 50 ps slew, whatever the table's clock slew |
-| window after the decision edge | a clock ramp, half a data ramp and 1.5 ns |
-| maximum step and tolerances | those of the tables (just under 5 ps, reltol 1e-4) |
-
 | Attribute (per edge, _rise or _fall) | Meaning | Unit |
 |---|---|---|
 | metastability_tau | tau, read at the band | time_unit |
@@ -151,6 +139,18 @@ A table is refined in rounds. Every interval centre is screened with a bracket o
 | metastability_load | the load on each output at the measurement point (5 fF), once per cell | capacitive_load_unit |
 
 Times are written in the kit's time unit with twelve significant digits, so s0 keeps 1e-20 s. The _rise attributes belong to data rising, that is Q rising on a non-inverting output.
+
+### Constraint searches and refinement
+
+Each entry is searched in one ngspice control loop. The loop runs the normal delay, then both ends of a first bracket. Where the ends agree, it moves the bracket past the end that agrees with the other and doubles it, up to eight times and never beyond the whole range of the search (for setup, from the data 301 ps and two half ramps after the clock edge to the normal run's lead). It then bisects until the bracket is 0.1 ps wide and takes its midpoint. The four corners of a new table search the whole range. Every other entry starts from a bracket half the bound wide on each side, centred on the value the table's known nodes predict, to which a node added by refinement adds what the neighbouring interval centres missed by.
+
+A table is refined in rounds. Every interval centre is screened with a bracket that spans exactly the values the bound accepts around the table's own interpolation (5 % of the searched value, or 2 ps), and a screen whose first bracket holds stops after its two ends, because the centre then lies within the bound. A centre that misses is searched to 0.1 ps, and its axis gains the interval's midpoint by the delay tables' rule. A table of several side states (the scan inputs, the four pulse-width states) searches its centres in full, because its entry is the largest state. A table that still misses after five rounds leaves its cell out of lib/.
+
+| Bench | Setting |
+|---|---|
+| setting cycle that stores the old level | clock at 50 ps slew, whatever the table's clock slew |
+| window after the decision edge | a clock ramp, half a data ramp and 1.5 ns |
+| maximum step and tolerances | those of the tables (just under 5 ps, reltol 1e-4) |
 
 ### Latches
 
@@ -397,7 +397,7 @@ Every playback run is read at the band, as the characterisation is, and a run st
 
 These bounds are those of spec/limits.toml. The rerun also reports Tw, which has no bound. `asyncsettle check` reruns sky130_fd_sc_hd__dlxtp_1, data rising, by default, and `make` reruns four edges: dfxtp_1 rising, dlxtp_1 rising, sg13g2_dfrbp_1 falling and sg13g2_dlhq_1 falling. The check plays back every edge on its own worker.
 
-The check also searches each constraint table of a library again, off its grid, with the searches of the characterisation. On every axis it takes the points 30 % into the first interval and 70 % into the last, so a two-axis table gets four points in the corners of its grid, and no refinement round ever searched them, because a round searches interval centres. Each point starts from a bracket of the whole bound around the table's value and ends 0.1 ps wide, and it passes where the table lies within max(5 % of the searched value, 2 ps) of it. A table that misses, or that cannot be searched, fails the check and leaves the cell out of lib/, and so does a library that lacks a table its cell needs or holds one it does not. The worst share of the bound per table goes into build/reports/constraints.csv (`--constraint-report CSV`), and `make` writes reports/constraints.csv.
+The check also searches each constraint table of a library again, off its grid, with the searches of the characterisation. On every axis it takes two points, 157 ps (30 % into the first interval of the starting index, 10 ps to 500 ps) and 70 % into the last interval of the written index, so a two-axis table gets four points. No refinement round ever searched them, because a round halves intervals and searches their centres. Each point starts from a bracket of exactly the values the bound accepts around the table's value and ends 0.1 ps wide, and it passes where the table lies within max(5 % of the searched value, 2 ps) of it. A table that misses, or that cannot be searched, fails the check and leaves the cell out of lib/, and so does a library that lacks a table its cell needs or holds one it does not. The worst share of the bound per table goes into build/reports/constraints.csv (`--constraint-report CSV`), and `make` writes reports/constraints.csv.
 
 | Column of the constraint report | Meaning |
 |---|---|
