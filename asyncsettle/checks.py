@@ -1,5 +1,6 @@
 """Playback checks of written libraries"""
 
+import concurrent.futures
 import csv
 import datetime
 import math
@@ -408,18 +409,21 @@ def main(paths, convergence_target, report, command=None, publish=None, constrai
         if library.problem:
             runner.progress(f"check: FAIL {library.reason}")
 
-    # Play back every edge, one job a core
-    edges = [(library, edge, model) for library in libraries if not library.problem
-             for edge, model in library.edges.items()]
-    found = runner.parallel(edge_figures, [(library.cell, library.corner, library.point, model, edge, library.netlist,
-                                            table, (library.name, edge) in targets) for library, edge, model in edges],
-                            "check: edges")
+    # Play back every edge and search the constraint tables off their grids on one pool, the tight reruns first,
+    # because a tight rerun is the longest job and the searches fill the other cores while it runs
+    edges = sorted([(library, edge, model) for library in libraries if not library.problem
+                    for edge, model in library.edges.items()],
+                   key=lambda item: (item[0].name, item[1]) not in targets)
+    choice = constraint_choice(constraint_target)
+    with runner.shared_pool(), concurrent.futures.ThreadPoolExecutor(2) as threads:
+        playing = threads.submit(runner.parallel, edge_figures,
+                                 [(library.cell, library.corner, library.point, model, edge, library.netlist, table,
+                                   (library.name, edge) in targets) for library, edge, model in edges], "check: edges")
+        searching = threads.submit(check_constraints, libraries, choice)
+        found = playing.result()
+        searching.result()
     for (library, edge, model), result in zip(edges, found):
         judge_edge(library, edge, model, result)
-
-    # Search the constraint tables off their grids
-    choice = constraint_choice(constraint_target)
-    check_constraints(libraries, choice)
     unmatched = sorted(set(choice or {}) - {library.name for library in libraries})
 
     # Give a library that cannot be checked a row for each edge, or one row where its edges are unknown

@@ -395,7 +395,7 @@ Every playback run is read at the band, as the characterisation is, and a run st
 | tau against a hand calculation | the two-point slope of the first and last unseen points inside the range, within 5 % |
 | Convergence | the edges given with `--convergence`, rerun at the direct method's tight tolerances: s0 within 0.1 ps and tau within 2 % |
 
-These bounds are those of spec/limits.toml. The rerun also reports Tw, which has no bound. `asyncsettle check` reruns sky130_fd_sc_hd__dlxtp_1, data rising, by default, and `make` reruns four edges: dfxtp_1 rising, dlxtp_1 rising, sg13g2_dfrbp_1 falling and sg13g2_dlhq_1 falling. The check plays back every edge on its own worker.
+These bounds are those of spec/limits.toml. The rerun also reports Tw, which has no bound. `asyncsettle check` reruns sky130_fd_sc_hd__dlxtp_1, data rising, by default, and `make` reruns four edges: dfxtp_1 rising, dlxtp_1 rising, sg13g2_dfrbp_1 falling and sg13g2_dlhq_1 falling. The check plays back every edge on its own worker, and searches the constraint tables on the same pool of workers while the tight reruns, which start first, run.
 
 The check also searches each constraint table of a library again, off its grid, with the searches of the characterisation. On every axis it takes two points, 157 ps (30 % into the first interval of the starting index, 10 ps to 500 ps) and 70 % into the last interval of the written index, so a two-axis table gets four points. No refinement round ever searched them, because a round halves intervals and searches their centres. Each point starts from a bracket of exactly the values the bound accepts around the table's value and ends 0.1 ps wide, and it passes where the table lies within max(5 % of the searched value, 2 ps) of it. A table that misses, or that cannot be searched, fails the check and leaves the cell out of lib/, and so does a library that lacks a table its cell needs or holds one it does not. The worst share of the bound per table goes into build/reports/constraints.csv (`--constraint-report CSV`), and `make` writes reports/constraints.csv.
 
