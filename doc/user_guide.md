@@ -294,14 +294,14 @@ The clear and preset pins at the fastest slews (10 ps for constraints, 18.6 ps a
 
 On sky130_fd_sc_hd__dfrtp_4 a release of RESET_B up to 209 ps after the clock edge still lets the edge store the one within the push-out, and the release must come 275 ps after the edge for the edge to be ignored.
 
-| Sign-off figure (`.ci/run` on a clean clone of 286ec6e, 2026-12-20) | sky130hd | sg13g2 |
+| Sign-off figure (`.ci/run` on a clean clone of 925402f, 2026-12-21) | sky130hd | sg13g2 |
 |---|---|---|
 | verdict | SIGNOFF PASS | SIGNOFF OPEN, on the two cells left out |
 | median error of delays and slews against the kit's tables (bound 10 %) | 5.1 % | 1.7 % |
-| median error of constraints against the kit's tables (not judged) | 10.8 % | 22.0 % |
+| median error of constraints against the kit's tables (not judged) | 13.3 % | 27.5 % |
 | items of the arcs check, all passed | 58 | 34 |
 
-The constraint figures differ from the kits' because the definitions differ. This project takes the 10 % push-out of clock-to-Q (a latch's D-to-Q, or for removal and a latch's hold a 10 % excursion from the rail), and the sign-off checks that the cell works at each setup, hold, recovery, removal and pulse width and is disturbed 30 % short of it. Before they were left out, sg13g2_dlhq_1 and sg13g2_sdfbbp_1 passed the sign-off's logic, liberty, arcs and reference checks in a run of this change with their libraries in place, and the sg13g2 arcs check then held 112 items.
+The constraint figures differ from the kits' because the definitions differ. With the refined tables their median moved from 10.8 % and 22.0 % (286ec6e) to the figures above. This project takes the 10 % push-out of clock-to-Q (a latch's D-to-Q, or for removal and a latch's hold a 10 % excursion from the rail), and the sign-off checks that the cell works at each setup, hold, recovery, removal and pulse width and is disturbed 30 % short of it. Before they were left out, sg13g2_dlhq_1 and sg13g2_sdfbbp_1 passed the sign-off's logic, liberty, arcs and reference checks in a run of this change with their libraries in place, and the sg13g2 arcs check then held 112 items.
 
 ### Constraint tables
 
@@ -526,19 +526,19 @@ With the constraint tables refined, `scripts/benchmark.py sky130_fd_sc_hd__dfxtp
 
 ## CI time
 
-CI runs `bash .ci/run` on a fresh clone. It rebuilds sky130_fd_sc_hd__dfxtp_1 completely and the metastability attributes of sky130_fd_sc_hd__dlxtp_1 and sg13g2_dfrbp_1 (tables from lib/), plays back every committed library with the tight rerun of dlxtp_1, data rising, maps, times and plays back the two-cell design of every committed library, runs the sweep's sample, the tests and both sign-offs. These times were measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit 09fe83c on 2026-12-20, with an empty HOME and an empty cache, so on two cores, while the other six cores ran a characterisation. The estimates are the plan's, and its total also counts parts that are not built yet (MTBF, CharLib and supply-sweep samples).
+CI runs `bash .ci/run` on a fresh clone. It rebuilds sky130_fd_sc_hd__dfxtp_1 completely, its constraint tables refined, and the metastability attributes of sky130_fd_sc_hd__dlxtp_1 and sg13g2_dfrbp_1 (tables from lib/). It plays back every committed library with the tight rerun of dlxtp_1, data rising, and searches the fixed list of constraint tables off their grids (see Own checks). It then maps, times and plays back the two-cell design of every committed library, runs the sweep's sample, the tests and both sign-offs, whose two fault builds on dfxtp_1 take their tables from lib/. These times were measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit 925402f on 2026-12-21, with an empty HOME and an empty cache, on two cores while the other six were idle. The estimates are the plan's, and its total also counts parts that are not built yet (MTBF, CharLib and supply-sweep samples).
 
-| Step | Measured on two cores | Plan's estimate |
+| Step | Measured on two idle cores | Plan's estimate |
 |---|---|---|
-| Python environment and packages | 53 s | 3 min |
-| locked files and extraction of the six netlists | 15 s | 1 min |
-| sky130_fd_sc_hd__dfxtp_1 complete | 533 s | 3 min |
-| metastability attributes of dlxtp_1 and dfrbp_1 | 495 s | 3 min |
-| own checks of the four libraries, with the tight rerun | 317 s | 4 min |
-| mapping, timing and playback of the four libraries at two points | 154 s | 5 min, with the MTBF tool and chain bench |
-| sweep sample, source checks and one histogram | 161 s | 8 min, with the CharLib and supply samples |
-| tests (`make test`, 327 tests) | 382 s | not estimated |
-| two sign-off runs, with the five faults | 648 s | 15 min |
-| total | 2758 s (46 min) | 44 min against a 60 min limit |
+| Python environment and packages | 63 s | 3 min |
+| locked files and extraction of the six netlists | 16 s | 1 min |
+| sky130_fd_sc_hd__dfxtp_1 complete, constraint tables refined | 1231 s | 3 min |
+| metastability attributes of dlxtp_1 and dfrbp_1 | 479 s | 3 min |
+| own checks of the four libraries, with the tight rerun and 28 off-grid searches | 519 s | 4 min |
+| mapping, timing and playback of the four libraries at two points | 176 s | 5 min, with the MTBF tool and chain bench |
+| sweep sample, source checks and one histogram | 158 s | 8 min, with the CharLib and supply samples |
+| tests (`make test`, 386 tests) | 278 s | not estimated |
+| two sign-off runs, with the five faults | 208 s | 15 min |
+| total | 3128 s (52 min) | 44 min against a 60 min limit |
 
-The two cells left out of lib/ are not rebuilt or played back in CI until they pass. The total leaves 14 minutes of the 60 minute limit on this machine for the MTBF, CharLib and supply-sweep samples.
+The total misses the plan's target of 40 minutes on two idle cores at this point by 12 minutes, and leaves 8 minutes of the 60 minute limit for the MTBF, CharLib and supply-sweep samples. The refinement of dfxtp_1's four constraint tables takes 996 s of its step, 471 searches of 7.5 transients each, because the tables bend along both slews and the 2 ps floor of the bound holds wherever a constraint is below 40 ps, so they end with 6 to 9 points on each axis. The fault builds, which took most of the sign-off step before, now take 160 s. The two cells left out of lib/ are not rebuilt or played back in CI until they pass.
