@@ -248,7 +248,7 @@ def undisturbed(cell, corner, role, level_time):
 
 
 def release(cell, corner, kind, clock_slew, clear_slew, tolerance=decks.PRODUCTION, role="clear", bracket=None,
-            width=False):
+            bracket_width=False):
     """Recovery (the pin is released before the clock) or removal (after it) at one slew pair, in seconds."""
     _, data_slew, load = limits.point()
     bench = Bench(clock_slew, data_slew, clear_slew, load, tolerance)
@@ -257,7 +257,8 @@ def release(cell, corner, kind, clock_slew, clear_slew, tolerance=decks.PRODUCTI
     text = deck(cell, corner, bench, "release", times, control,
                 f"{kind} of {cell.name} {role}, clock slew {clock_slew * 1e12:.4g} ps, {role} slew "
                 f"{clear_slew * 1e12:.4g} ps", role)
-    return nldm.bisected(runner.run(cell.kit, text, f"{cell.name}-{kind}-{role}"), f"{cell.name} {role} {kind}", width)
+    return nldm.bisected(runner.run(cell.kit, text, f"{cell.name}-{kind}-{role}"), f"{cell.name} {role} {kind}",
+                         bracket_width)
 
 
 # Pulse width
@@ -286,7 +287,7 @@ def width_control(cell, corner, bench, times, side_state, role="clear", bracket=
 
 
 def pulse_width(cell, corner, clear_slew, side_state, tolerance=decks.PRODUCTION, role="clear", bracket=None,
-                width=False):
+                bracket_width=False):
     """Shortest pulse, 50 % to 50 %, after which the output takes the forced level within the push-out of a long pulse."""
     clock_slew, data_slew, load = limits.point()
     bench = Bench(clock_slew, data_slew, clear_slew, load, tolerance)
@@ -296,7 +297,7 @@ def pulse_width(cell, corner, clear_slew, side_state, tolerance=decks.PRODUCTION
     text = deck(cell, corner, bench, "pulse", times, control,
                 f"{role} pulse width of {cell.name}, CLK and D {state}, {role} slew {clear_slew * 1e12:.4g} ps", role)
     return nldm.bisected(runner.run(cell.kit, text, f"{cell.name}-width-{role}-{state}"), f"{cell.name} {role} pulse width",
-                         width)
+                         bracket_width)
 
 
 # Liberty groups

@@ -89,11 +89,11 @@ def accepted(stated, percent, picoseconds):
 def run_search(search, arguments, bracket):
     """One constraint search in a worker (setup or hold, recovery or removal, or a pulse width): value and bracket width."""
     if search == "constraint":
-        return nldm.constraint(*arguments, bracket=bracket, width=True)
+        return nldm.constraint(*arguments, bracket=bracket, bracket_width=True)
     if search == "release":
-        return clear.release(*arguments, bracket=bracket, width=True)
+        return clear.release(*arguments, bracket=bracket, bracket_width=True)
     if search == "width":
-        return clear.pulse_width(*arguments, bracket=bracket, width=True)
+        return clear.pulse_width(*arguments, bracket=bracket, bracket_width=True)
     raise TableError(f"no constraint search is called {search!r}")
 
 

@@ -389,7 +389,7 @@ def evaluate(expression, levels, name):
 
 
 def constraint(cell, corner, kind, edge, clock_slew, data_slew, tolerance=decks.PRODUCTION, steering=None,
-               bracket=None, width=False):
+               bracket=None, bracket_width=False):
     """Setup or hold at one slew pair: data before the clock for setup, held after it for hold, in seconds.
 
     steering is a constrained input with the levels of the other inputs, the data pin by default. bracket is
@@ -404,10 +404,10 @@ def constraint(cell, corner, kind, edge, clock_slew, data_slew, tolerance=decks.
              f"data slew {data_slew * 1e12:.4g} ps")
     deck = decks.flop_deck(cell, corner, setting, control, title, data_pin=pin, held=bench_levels(cell, pin, side))
     return bisected(runner.run(cell.kit, deck, f"{cell.name}-{kind}-{pin}-{edge}"), f"{cell.name} {pin} {kind} {edge}",
-                    width)
+                    bracket_width)
 
 
-def bisected(log, what, width=False):
+def bisected(log, what, bracket_width=False):
     """The midpoint of the final bracket of a constraint.control search, with the bracket's width where asked."""
     found = [record for record in runner.records(log) if record["label"] == "constraint"]
     if len(found) != 1:
@@ -420,7 +420,7 @@ def bisected(log, what, width=False):
         raise TableError(f"{what}: the bracket was still {(record['hi'] - record['lo']) * 1e12:.3g} ps wide "
                          f"after {record['step']:g} bisection steps")
     value = 0.5 * (record["lo"] + record["hi"])
-    return (value, record["hi"] - record["lo"]) if width else value
+    return (value, record["hi"] - record["lo"]) if bracket_width else value
 
 
 def largest(values):

@@ -338,7 +338,7 @@ def toy_search(tmp_path, bracket, threshold, floor=-300e-12, ceiling=1000e-12):
     log = tmp_path / "toy.log"
     log.write_text(subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path).stdout)
     record = next(record for record in runner.records(log.read_text()) if record["label"] == "constraint")
-    return record, lambda: nldm.bisected(log.read_text(), "toy", width=True)
+    return record, lambda: nldm.bisected(log.read_text(), "toy", bracket_width=True)
 
 
 @pytest.mark.parametrize("centre", [None, 123.0, 100.0, 160.0, 20.0, 600.0])
