@@ -526,19 +526,19 @@ With the constraint tables refined, `scripts/benchmark.py sky130_fd_sc_hd__dfxtp
 
 ## CI time
 
-CI runs `bash .ci/run` on a fresh clone. It rebuilds sky130_fd_sc_hd__dfxtp_1 completely, its constraint tables refined, and the metastability attributes of sky130_fd_sc_hd__dlxtp_1 and sg13g2_dfrbp_1 (tables from lib/). It plays back every committed library with the tight rerun of dlxtp_1, data rising, and searches the fixed list of constraint tables off their grids (see Own checks). It then maps, times and plays back the two-cell design of every committed library, runs the sweep's sample, the tests and both sign-offs, whose two fault builds on dfxtp_1 take their tables from lib/. These times were measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit 925402f on 2026-12-21, with an empty HOME and an empty cache, on two cores while the other six were idle. The estimates are the plan's, and its total also counts parts that are not built yet (MTBF, CharLib and supply-sweep samples).
+CI runs `bash .ci/run` on a fresh clone. It rebuilds sky130_fd_sc_hd__dfxtp_1 completely, its constraint tables refined, and the metastability attributes of sky130_fd_sc_hd__dlxtp_1 and sg13g2_dfrbp_1 (tables from lib/). It plays back every committed library with the tight rerun of dlxtp_1, data rising, and searches the fixed list of constraint tables off their grids (see Own checks). It then maps, times and plays back the two-cell design of every committed library, runs the sweep's sample, the tests and both sign-offs, whose two fault builds on dfxtp_1 take their tables from lib/. These times were measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit b6eb199 on 2026-12-21, with an empty HOME and an empty cache, on two cores while the other six were idle. The estimates are the plan's, and its total also counts parts that are not built yet (MTBF, CharLib and supply-sweep samples).
 
 | Step | Measured on two idle cores | Plan's estimate |
 |---|---|---|
-| Python environment and packages | 63 s | 3 min |
-| locked files and extraction of the six netlists | 16 s | 1 min |
-| sky130_fd_sc_hd__dfxtp_1 complete, constraint tables refined | 1231 s | 3 min |
-| metastability attributes of dlxtp_1 and dfrbp_1 | 479 s | 3 min |
-| own checks of the four libraries, with the tight rerun and 28 off-grid searches | 519 s | 4 min |
-| mapping, timing and playback of the four libraries at two points | 176 s | 5 min, with the MTBF tool and chain bench |
-| sweep sample, source checks and one histogram | 158 s | 8 min, with the CharLib and supply samples |
-| tests (`make test`, 386 tests) | 278 s | not estimated |
-| two sign-off runs, with the five faults | 208 s | 15 min |
-| total | 3128 s (52 min) | 44 min against a 60 min limit |
+| Python environment and packages | 59 s | 3 min |
+| locked files and extraction of the six netlists | 14 s | 1 min |
+| sky130_fd_sc_hd__dfxtp_1 complete, constraint tables refined | 1217 s | 3 min |
+| metastability attributes of dlxtp_1 and dfrbp_1 | 547 s | 3 min |
+| own checks of the four libraries, with the tight rerun and 28 off-grid searches | 425 s | 4 min |
+| mapping, timing and playback of the four libraries at two points | 152 s | 5 min, with the MTBF tool and chain bench |
+| sweep sample, source checks and one histogram | 141 s | 8 min, with the CharLib and supply samples |
+| tests (`make test`, 386 tests) | 331 s | not estimated |
+| two sign-off runs, with the five faults | 249 s | 15 min |
+| total | 3135 s (52 min) | 44 min against a 60 min limit |
 
-The total misses the plan's target of 40 minutes on two idle cores at this point by 12 minutes, and leaves 8 minutes of the 60 minute limit for the MTBF, CharLib and supply-sweep samples. The refinement of dfxtp_1's four constraint tables takes 996 s of its step, 471 searches of 7.5 transients each, because the tables bend along both slews and the 2 ps floor of the bound holds wherever a constraint is below 40 ps, so they end with 6 to 9 points on each axis. The fault builds, which took most of the sign-off step before, now take 160 s. The two cells left out of lib/ are not rebuilt or played back in CI until they pass.
+The total misses the plan's target of 40 minutes on two idle cores at this point by 12 minutes, and leaves 8 minutes of the 60 minute limit for the MTBF, CharLib and supply-sweep samples. The refinement of dfxtp_1's four constraint tables takes about 1000 s of its step, 471 searches of 7.5 transients each, because the tables bend along both slews and the 2 ps floor of the bound holds wherever a constraint is below 40 ps, so they end with 6 to 9 points on each axis. The fault builds, which took most of the sign-off step before, now take their tables from lib/. A clean clone of the commit before, 925402f, whose check ran the constraint searches after the edges, took 3128 s, with the own checks at 519 s. The two cells left out of lib/ are not rebuilt or played back in CI until they pass.
