@@ -152,7 +152,7 @@ def slowest(states):
 # Clear arcs
 
 def clear_point(cell, corner, clear_slew, load, tolerance=decks.PRODUCTION, role="clear"):
-    """Clear-to-output delay and transition of every output at one slew and load, in the slowest side state."""
+    """Clear-to-output delay and transition of every output at one slew and load, each the largest over the side states."""
     clock_slew, data_slew, _ = limits.point()
     bench = Bench(clock_slew, data_slew, clear_slew, load, tolerance)
     times = bench.pulse_times(0.0)

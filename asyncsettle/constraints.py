@@ -242,7 +242,7 @@ def setup_hold(cell, corner, tolerance=decks.PRODUCTION, slews=nldm.CONSTRAINT_S
 
 
 def release_widths(cell, corner, role, tolerance=decks.PRODUCTION, slews=nldm.CONSTRAINT_SLEWS):
-    """Recovery and removal tables of a clear or preset pin, and its pulse width over the slowest side state."""
+    """Recovery and removal tables of a clear or preset pin, and its pulse width, the largest over the side states."""
     pin, _ = clear.clear_pin(cell, role)
     found = {}
     for kind in ("recovery", "removal"):

@@ -519,3 +519,22 @@ One fresh review then saw only the issue and the user guide's sections on the co
      - Already not so. The loop marks such a search failed, and its entry fails with both outcomes.
      - tests/test_constraints.py, searches beyond their range
 
+The user guide against its benches
+----------------------------------
+
+A reading of the bench code against the user guide, with second simulations of sky130_fd_sc_hd__dlxtp_1, found one more fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 72
+     - The guide misstated the window, the latch leads and the pulse-width state, and omitted that dlxtp_1's s0 and setup assume data unmoved since the bench start.
+     - medium
+     - Four statements now describe the benches, and the condition is stated.
+     - doc/user_guide.md

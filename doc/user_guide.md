@@ -17,9 +17,11 @@ Each cell is described in cells/CELL.toml: its pins and their roles, the decisio
 
 Each cell is simulated on the C-extracted layout netlist that `signoff extract` writes to build/extracted/CELL.spice, the netlist the sign-off simulates too. The device models, temperature, supply and .spiceinit settings are those of the sign-off's own decks (libs.tech/combined on sky130 with `set ngbehavior=hsa`, the kit's .spiceinit and `PDK=ihp-sg13g2` on SG13G2, `set num_threads=1` everywhere).
 
-The bench drives the clock and data pins with straight ramps. A table slew S, measured between the 20 % and 80 % thresholds of the kit's header, is a full-swing ramp of S / 0.6. Every bench first stores the old data value with a full clock cycle, and then holds the clock at its active level for the whole measured window, so the back edge never reaches a resolving latch. The window after the decision edge lasts td + 14 tau.
+The bench drives the clock and data pins with straight ramps. A table slew S, measured between the 20 % and 80 % thresholds of the kit's header, is a full-swing ramp of S / 0.6. Every bench first stores the old data value with a full clock cycle, and then holds the clock at its active level for the whole measured window, so the back edge never reaches a resolving latch. The window after the decision edge starts at 8 times the normal delay at the band (a latch's transparent delay) and is lengthened where it is shorter than td + 14 tau.
 
 A latch runs on the same bench with its clock inverted. The gate is open from the start, so Q follows the old data. It closes, opens again, the data edge arrives while it is open, and the gate closes at the decision edge and stays closed to the end of the window. The balance point, grid and fit are taken against that closing edge. td of a latch is its transparent D-to-Q delay less s0, so that for every cell Tw is the offset at which the log line meets the normal delay. The transparent delay comes from the normal-delay run of the same bench, data 1 ns before the closing edge, read from the data's 50 % point to the output's band exit.
+
+These figures hold for data that has stood at its old level since the start of the bench. On sky130_fd_sc_hd__dlxtp_1 a data change shortly before the measured edge leaves charge on the stacked nodes of the input stage, which moves s0 earlier and the setup lower, while tau and Tw stay.
 
 | Step | What is run | Runs an edge |
 |---|---|---|
@@ -30,7 +32,7 @@ A latch runs on the same bench with its clock inverted. The gate is open from th
 
 The data offset reaches the deck as three parameters, a coarse value, a count of quanta and dt, summed in the deck, because ngspice's `$&` substitution keeps six significant digits. The fine stage fixes the rounded coarse value and bisects an integer count, so every trial offset reaches the deck exactly and s0 is known to about 1e-18 s.
 
-Capture is judged from the output level at the end of the window, never from a first crossing, and each data edge is fitted on the side of s0 whose resolution comes late. Where the fit shows that the window was shorter than td + 14 tau, the balance point and grid are run again with a longer window, up to two times, and the edge fails after that.
+Capture is judged from the output level at the end of the window, never from a first crossing, and each data edge is fitted on the side of s0 whose resolution comes late. Where the fit shows the window short, the balance point and grid are run again with a window of the normal delay plus 14 times 1.1 the fitted tau, up to two times, and the edge fails after that.
 
 ### Reading the resolution time
 
@@ -160,10 +162,10 @@ A latch's arcs follow the kits' own libraries.
 |---|---|---|---|
 | GATE-to-Q | Q, GATE | rising_edge, non_unate | The gate opens, closes, the data moves while it is closed (1 ns plus the ramps ahead), and the gate opens again. The delay runs from GATE's 50 % point. |
 | D-to-Q | Q, D | combinational, positive_unate | The gate opens and stays open, and the data moves 1 ns plus the ramps later. The delay runs from D's 50 % point, indexed by D's slew and the load. |
-| setup | D, GATE | setup_falling | The data arrives s before the gate closes. The least s at which the output stores the new level with its D-to-Q delay at most 10 % over its value for data 1 ns ahead. |
-| hold | D, GATE | hold_falling | The data arrives 1 ns ahead and moves back h after the gate closes. The least h at which the output stores the level and stays beyond the band edge (within 10 % of its rail) from the closing edge on. |
+| setup | D, GATE | setup_falling | The data arrives s before the gate closes. The least s at which the output stores the new level with its D-to-Q delay at most 10 % over its value in a run whose data ramp ends 1 ns before the gate ramp starts, as for a flip-flop. |
+| hold | D, GATE | hold_falling | The data arrives 1 ns plus two data ramps and a gate ramp ahead, as in a flip-flop's hold run, and moves back h after the gate closes. A lead of 1 ns alone would leave a slow data ramp no failing offset to find. The least h at which the output stores the level and stays beyond the band edge (within 10 % of its rail) from the closing edge on. |
 
-The push-out of a latch is measured on its D-to-Q delay, because its output follows the data before the gate closes. Its hold is judged by the band edge instead, because a data edge after the close only makes a glitch, which would move the last crossing only once it passes 50 %.
+The push-out of a latch is measured on its D-to-Q delay, because its output follows the data before the gate closes. Its hold is judged by the band edge instead, because a data edge after the close only makes a glitch, which would move the last crossing only once it passes 50 %. Like s0, the setup holds for data that has stood at its old level since the start of the bench, and on sky130_fd_sc_hd__dlxtp_1 it is lower after a recent data change.
 
 ### The scan flip-flop
 
@@ -212,7 +214,7 @@ sky130_fd_sc_hd__dfrtp_4 and sg13g2_dfrbp_1 have an active-low clear, RESET_B. s
 | clear or preset arc | One clock edge stores the bit the pin does not force (a one for a clear, a zero for a preset). CLK and D then move to one of four side states (each 0 or 1), and the pin is asserted. | The delay runs from the pin's 50 % point to the output's last 50 % crossing. Each entry is the largest delay and the largest transition over the four side states. |
 | recovery | The pin is asserted from the start, D holds the other bit, and the pin is released s ahead of the one rising CLK edge. | The least s at which the edge stores the other bit with clock-to-Q at most 10 % over its value for a release 1 ns ahead of both ramps. |
 | removal | The same bench, with the pin released r after the CLK edge. | The least r at which neither output leaves its rail by more than 10 % of the supply, so that the edge is ignored. |
-| pulse width | As the arc bench up to the side state, then a pulse on the pin whose 50 % points lie w apart. | The least w after which Q takes the forced level within 10 % of its delay for a pulse 1 ns longer than its ramp, taken in the slowest of the four side states. |
+| pulse width | As the arc bench up to the side state, then a pulse on the pin whose 50 % points lie w apart. | The least w after which Q takes the forced level within 10 % of its delay for a pulse 1 ns longer than its ramp. Each entry is the largest w over the four side states. |
 
 The other asynchronous pin and the scan inputs stay at their held levels in every one of these benches. With both SET_B and RESET_B low, sg13g2_sdfbbp_1 holds Q high and Q_N low whatever CLK and D do, so its ff group writes clear_preset_var1 H and clear_preset_var2 L. The kit's library also has non-sequential checks between SET_B and RESET_B, which are not written.
 
