@@ -21,7 +21,7 @@ The bench drives the clock and data pins with straight ramps. A table slew S, me
 
 A latch runs on the same bench with its clock inverted. The gate is open from the start, so Q follows the old data. It closes, opens again, the data edge arrives while it is open, and the gate closes at the decision edge and stays closed to the end of the window. The balance point, grid and fit are taken against that closing edge. td of a latch is its transparent D-to-Q delay less s0, so that for every cell Tw is the offset at which the log line meets the normal delay. The transparent delay comes from the normal-delay run of the same bench, data 1 ns before the closing edge, read from the data's 50 % point to the output's band exit.
 
-These figures hold for data that has stood at its old level since the start of the bench. On sky130_fd_sc_hd__dlxtp_1 a data change shortly before the measured edge leaves charge on the stacked nodes of the input stage, which moves s0 earlier and the setup lower, while tau and Tw stay.
+These figures hold for data that has stood at its old level since the start of the bench. On sky130_fd_sc_hd__dlxtp_1 a data change shortly before the measured edge leaves charge on the stacked nodes of the input stage, which moves s0 earlier while tau and Tw stay.
 
 | Step | What is run | Runs an edge |
 |---|---|---|
